@@ -1,0 +1,24 @@
+OTA open-loop AC gain with the integrating-phase load
+.include ota_bias.inc
+.include ../cells/ota.spice
+
+Xdut vdd vss inp inn outp outn ibias vb1 vb2 cmfb ota
+
+* differential drive at the replica input common mode
+Vinp inp vcmi dc 0 ac 0.5
+Vinn inn vcmi dc 0 ac -0.5
+
+* integrating-phase load per side: Ci in series with Cs + Cd, plus CMFB, comparator and wiring
+XCIP outp lp sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XCSP lp vcmi sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XCLP outp vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCIN outn ln sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XCSN ln vcmi sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XCLN outn vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+
+.control
+op
+ac dec 50 1 10g
+.endc
+.include ac_figures.inc
+.end

@@ -1,0 +1,41 @@
+OTA settling of a 1 V differential step in the integrator's feedback network
+.include ota_bias.inc
+.include ../cells/ota.spice
+
+Xdut vdd vss sump sumn outp outn ibias vb1 vb2 cmfb ota
+
+* Ci from each output back to the opposite summing node
+XCIP outp sumn sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XCIN outn sump sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+
+* Cs and Cd per side, each through two switches of 1 kohm
+XCSP csp sump sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCDP cdp sump sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCSN csn sumn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCDN cdn sumn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+RSP drvp csp 2k
+RDP drvp cdp 2k
+RSN drvn csn 2k
+RDN drvn cdn 2k
+
+* CMFB capacitors, comparator input and wiring
+XCLP outp vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCLN outn vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+
+* Summing nodes held at the input common mode until 2 ns, so that the
+* operating point is defined; the step of 1.25 V per side starts at 5 ns.
+Vreset rst 0 pwl(0 1 2n 1 2.1n 0)
+SRP sump vcmi rst 0 hold
+SRN sumn vcmi rst 0 hold
+.model hold sw vt=0.5 vh=0 ron=10 roff=1e13
+Vdrvp drvp 0 pwl(0 0.85 5n 0.85 5.5n 2.1)
+Vdrvn drvn 0 pwl(0 2.1 5n 2.1 5.5n 0.85)
+
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
+.control
+let tstep = 5n
+let tres = 10p
+tran 10p 100n 0 10p
+.endc
+.include settle.inc
+.end

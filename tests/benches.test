@@ -1,0 +1,70 @@
+# Bench measurements on waveforms with known answers
+package require tcltest 2.5
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+proc figure {case name} {
+    lassign [run_deck [file join $::cases $case.sp]] figures errors
+    if {[llength $errors]} {
+        return -code error "ngspice: [lindex $errors 0]"
+    }
+    dict get $figures $name
+}
+
+# settling, band 0.1 % of a 1 V step
+test settle-exponential {tau 2 ns: 0.1 ns delay plus 6.908 tau} -body {
+    near [figure settle_exponential settle_ns] 13.916 0.02
+} -result 1
+
+test settle-negative {a falling step settles as the rising one} -body {
+    near [figure settle_negative settle_ns] 13.916 0.02
+} -result 1
+
+test settle-just-inside {0.99 mV from 20 ns is inside the band} -body {
+    near [figure settle_just_inside settle_ns] 15.0 0.05
+} -result 1
+
+test settle-just-outside {1.01 mV until 40 ns is outside the band} -body {
+    near [figure settle_just_outside settle_ns] 35.0 0.05
+} -result 1
+
+test settle-over-then-under {the later excursion counts} -body {
+    near [figure settle_over_then_under settle_ns] 20.0 0.05
+} -result 1
+
+test settle-under-then-over {the later excursion counts, other order} -body {
+    near [figure settle_under_then_over settle_ns] 20.0 0.05
+} -result 1
+
+test settle-ringing {a ring that never dies reads the whole run} -body {
+    expr {[figure settle_ringing settle_ns] > 90}
+} -result 1
+
+test settle-no-step {an output that never moves reads the whole run} -body {
+    figure settle_no_step settle_ns
+} -result 95
+
+test settle-no-output {a deck without the output node gives errors and no figure} -body {
+    lassign [run_deck [file join $::cases settle_no_output.sp]] figures errors
+    list [dict exists $figures settle_ns] [expr {[llength $errors] > 0}]
+} -result {0 1}
+
+# AC figures against the two-pole formula: 60 dB, ugf 91.018 MHz, pm 65.593 deg
+test ac-gain {DC gain of the two-pole case} -body {
+    near [figure ac_two_pole gain_db] 60.0 0.01
+} -result 1
+
+test ac-ugf {unity-gain frequency of the two-pole case} -body {
+    near [figure ac_two_pole ugf_mhz] 91.018 0.5
+} -result 1
+
+test ac-pm {phase margin of the two-pole case} -body {
+    near [figure ac_two_pole pm_deg] 65.593 0.3
+} -result 1
+
+test ac-below-unity {a gain under 0 dB gives errors and no ugf} -body {
+    lassign [run_deck [file join $::cases ac_below_unity.sp]] figures errors
+    list [dict exists $figures ugf_mhz] [expr {[llength $errors] > 0}]
+} -result {0 1}
+
+cleanupTests

@@ -16,6 +16,10 @@ XCIN outn ln sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 XCSN ln vcmi sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
 XCLN outn vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 
+* DC path for the nodes between the capacitors, far below 1 Hz in effect
+RLP lp vcmi 1g
+RLN ln vcmi 1g
+
 .control
 op
 ac dec 50 1 10g

@@ -31,7 +31,7 @@ SRN sumn vcmi rst 0 hold
 Vdrvp drvp 0 pwl(0 0.85 5n 0.85 5.5n 2.1)
 Vdrvn drvn 0 pwl(0 2.1 5n 2.1 5.5n 0.85)
 
-.option reltol=1e-5 vntol=1e-7 abstol=1e-13
+.option reltol=1e-5
 .control
 let tstep = 5n
 let tres = 10p

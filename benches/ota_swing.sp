@@ -4,24 +4,26 @@ OTA differential gain at the output swing the integrator needs
 
 Xdut vdd vss inp inn outp outn ibias vb1 vb2 cmfb ota
 
-* differential input about the replica common mode
-Vid id 0 0
-Einp inp vcmi id 0 0.5
-Einn inn vcmi id 0 -0.5
+* A DC-only loop sets the input so the outputs stand 0.341 VDD apart, the
+* integrator's largest swing at -3 dBFS; the AC drive passes the loop by.
+.param side=1
+Eloop loop 0 value = {1e3 * (side * 0.3414 * vdd - v(outp) + v(outn))}
+Lloop loop vid 1e9
+Cac ac vid 1e9
+Vac ac 0 dc 0 ac 1
+Einp inp vcmi vid 0 0.5
+Einn inn vcmi vid 0 -0.5
 
 .control
-dc Vid -3m 3m 0.5u
-let vod = v(outp) - v(outn)
-let gain_all = deriv(vod)
-let swing = 0.3414 * v(vdd)[0]
-meas dc vid_high when vod=$&swing
-let swing_low = -swing
-meas dc vid_low when vod=$&swing_low
-meas dc gain_high find gain_all at=$&vid_high
-meas dc gain_low find gain_all at=$&vid_low
-let gain_swing_db = db(min(gain_high, gain_low))
-let out_low = vecmin(v(outn))
-echo "swing_v = $&swing"
+ac lin 1 1 1
+let gain_high = abs(v(outp) - v(outn))
+let vod_high = real(v(outp) - v(outn))
+alterparam side=-1
+reset
+ac lin 1 1 1
+let gain_low = abs(v(outp) - v(outn))
+let vod_low = real(v(outp) - v(outn))
+let gain_swing_db = db(min(ac1.gain_high, gain_low))
 echo "gain_swing_db = $&gain_swing_db"
 .endc
 .end

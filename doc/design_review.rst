@@ -1,0 +1,194 @@
+Design review table
+===================
+
+The plan was reviewed before any design work. Each finding below has its
+failing case, its severity, what was done about it, and the test or run that
+covers it. Where the part that carries the test is not built yet, the row
+names that part and its line in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 31 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - OTA gain of 55.7 dB at ff, 125 C, 3.0 V with L = 0.8 um and 0.1 V
+       margins, because gds at low VDS is far above the square-law guess.
+     - high
+     - L = 1 um for the pair, cascodes and loads; 0.2 V margins on tail, pair
+       and loads (``design/ota.tcl``). Gain is taken from each device's own gm
+       and gds at its own VDS in ``doc/ota_hand_calc.md``.
+     - Row ota_gain on the extracted OTA over the whole grid, binding at
+       ff, 125 C, 3.0 V (``signoff run signoff/sdm.toml``). The sizer's
+       prediction proof is ``unbuilt:proof:prediction``.
+   * - DR-2
+     - Fixed input common mode leaves the tail 0.24 V at fs, -40 C; supply
+       dividers put the tail node at 1.7 V at 5.5 V.
+     - high
+     - The OTA benches make vcmi, vb1 and vb2 from replicas of the OTA's own
+       devices with their sources at the target node voltages, so body effect
+       and corner are tracked. Every device's VDS - Vdsat margin at 3.0 V is
+       listed per corner in ``doc/ota_hand_calc.md``.
+     - ``benches/ota_op.sp`` at every corner at 3.0 V; row ota_swing_gain.
+       The generator that makes these levels is ``unbuilt:cell:bias``, and
+       vsum_min and vsum_max come with ``unbuilt:cell:sdm``.
+   * - DR-3
+     - The ideal loop alone reads 46 to 47.5 dB at an unlucky offset and
+       starting state.
+     - high
+     - Circuit losses budgeted against an ideal replay printed beside the
+       measured SNDR.
+     - sdm_fft and the long-record target, ``unbuilt:cell:sdm`` and
+       ``unbuilt:bench:fft_long``.
+   * - DR-4
+     - Dropping bins around the tone loses up to 8.7 dB on one record.
+     - medium
+     - Fit and subtract DC and tone, window the residual, sum with the signal
+       bins. See also R2-4 below.
+     - The FFT post-script's tests, with ``unbuilt:cell:sdm``.
+   * - DR-5
+     - .noise through a fully-on 5 V switch is NaN or 14 to 80 % of kT/C.
+     - medium
+     - Switches replaced by their on-resistance in the .noise deck.
+     - ``unbuilt:bench:noise``.
+   * - DR-6
+     - The CMFB loop bench has floating nodes and no real operating point.
+     - medium
+     - Node voltages from a settled transient, pinned by DC-only elements.
+       The OTA step bench avoids the same trap with a reset switch that holds
+       the summing nodes at vcmi until 2 ns.
+     - ``unbuilt:bench:cmfb_loop``.
+   * - DR-7
+     - A start-up branch that never conducts passes a t90 taken against the
+       settled value.
+     - high
+     - t90 against the design current; the whole run length when never
+       reached; a planted start-up cut.
+     - bias_start and ``unbuilt:fault:startup_cut``, with
+       ``unbuilt:cell:bias``.
+   * - DR-8
+     - ngspice reads res_xhigh_po flat over temperature.
+     - high
+     - An own check with the kit's coefficients applied.
+     - ``unbuilt:check:bias_tc``.
+   * - DR-9
+     - An ideal-mirror beta multiplier spreads 4.2 to 1 over the grid.
+     - high
+     - Budget first, weak-inversion core, three recorded attempts. See also
+       R2-1 below.
+     - ``unbuilt:study:bias_attempts``.
+   * - DR-10
+     - With one capacitor for input and DAC, an opened plate gives the same
+       bitstream.
+     - medium
+     - Separate Cs and Cd.
+     - ``unbuilt:fault:sampling_cap_open``.
+   * - DR-11
+     - A halved tail still settles inside 30 ns, and a split tail lets the
+       CMFB restore the current.
+     - high
+     - CMFB drives the PMOS load gates (port cmfb) and the tail is one device
+       mirrored from ibias (``cells/ota.spice``), so the OTA's current is the
+       mirror's. The tail is sized for about 25 % margin on settling at its
+       worst point, not more.
+     - Row ota_settle over the grid; the planted fault
+       ``tests/faults/tail_halved.patch`` where it is listed in
+       ``signoff/sdm.toml``, otherwise ``unbuilt:fault:tail_halved``.
+   * - DR-12
+     - 128 ones read -4096 in a 13-bit decimator.
+     - medium
+     - 14 bits.
+     - ``unbuilt:digital:decimator``.
+   * - DR-13
+     - About 180 core-minutes of CI on 2 cores.
+     - high
+     - A budget in core-minutes, measured at each landing.
+     - The CI step times in each landing's closing note; ``.ci/run`` prints
+       the run's minutes on its last line.
+   * - DR-14
+     - At 60 dB the static error is 0.15 %, so settling to 0.1 % of the ideal
+       value never ends.
+     - low
+     - Settling is measured against the run's last sample
+       (``benches/settle.inc``).
+     - ``tests/benches.test`` (cases in ``tests/cases/settle_*.sp``) and row
+       ota_settle.
+   * - DR-15
+     - A top-plate driver that leads its early phase kicks a floating bottom
+       plate past a rail.
+     - low
+     - Early phases rise no later than their phases on the extracted drivers.
+     - ``unbuilt:cell:sdm``.
+   * - DR-16
+     - SNDR never ran at fs, -40 C, 3.0 V, nor at 5.5 V on three process
+       corners.
+     - low
+     - Seven corners; a crossings run outside CI.
+     - ``unbuilt:study:crossings``.
+
+Second review
+-------------
+
+The second review found four cases by reading the plan. Each was checked with
+the shortest run or calculation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 31 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - With the resistor alone at its high corner, a 1/R core gives 1/1.15 =
+       87 % of the design current, below the 90 % that bias_startup asks.
+       The two bias rows together allow 0.90 to 1.25 of one design value, and
+       the untrimmed resistor already takes 1.15/0.85 = 1.35 of that 1.39.
+     - high
+     - Not built. The bias generator's rule: budget the tail current at
+       -10/+25 % of one design value over the whole grid, and choose a core
+       whose current does not follow the resistor's full tolerance.
+     - ``unbuilt:cell:bias:startup_budget`` in ``signoff/pending``.
+   * - R2-2
+     - With the output common mode fixed at 1.75 V, the integrator's
+       ±0.94 V per side at 5.5 V takes the low output to 0.81 V and the NMOS
+       cascode out of saturation. ``benches/ota_swing.sp`` at 5.5 V with the
+       reference held at 1.75 V read 41.7 dB of gain at tt and 45.1 to 45.6 dB
+       at ff_cold_high, ss_cold_low and fs_cold_low; at sf_hot_high the
+       output never reached the swing.
+     - high
+     - The output common-mode reference rises with the supply, 1.75 V +
+       0.5 (VDD - 3.0 V), 3.0 V at 5.5 V (``design/ota.tcl``). The same run
+       then reads 70.6 dB or more at every corner.
+     - Own row ota_swing_gain, 60 dB at least at 0.341 VDD differential,
+       over the whole grid. The generator must make this reference:
+       ``unbuilt:cell:bias:vcmo_supply``; the sizer's swing check:
+       ``unbuilt:sizer:swing``.
+   * - R2-3
+     - The bitstream's mean is vin/VDD, so ripple on VDD multiplies the
+       signal: 100 mV at 100 kHz with a -3 dBFS DC input leaves 71 mV at the
+       input, 3 dB of rejection. A zero or a 43.75 kHz input hides it.
+     - high
+     - Not built. sdm_psrr must also run with a -3 dBFS DC input; the DAC
+       needs a reference that rejects ripple, or the psrr row stays pending
+       with that figure.
+     - ``unbuilt:stretch:psrr:dc_input``.
+   * - R2-4
+     - The SNDR sum starts at bin 2. After the DC fit, a Hann-windowed real
+       tone at bin 1 leaves 44 %, 44 % and 11 % of its power in bins 0, 1
+       and 2 (numpy, 2048 points), so the sum sees a ninth of an idle tone.
+       Noise at -48.5 dBc plus such a tone at -51 dBc is a true 46.6 dB that
+       reads 48.2 dB.
+     - medium
+     - Not built. The FFT post-script sums bins 0 to 16 after the DC fit, and
+       its tests place an error tone at bin 1.
+     - ``unbuilt:cell:sdm:fft_bins``.

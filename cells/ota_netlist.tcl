@@ -79,21 +79,12 @@ proc bench_bias {sizes targets} {
         "Vground vss 0 0" \
         [format "Ibias vdd ibias %g" $ibias] \
         "" \
-        "* input common mode: tail node at vtail" \
-        [format "Vrtail rtail 0 %g" $vtail] \
-        [format "Ircmi vdd vcmi %g" [expr {$unit / [dict get $sizes pair m]}]] \
-        [unit_device $sizes RPAIR pair vcmi vcmi rtail] \
-        "" \
-        "* NMOS cascode gate: pair drains at vpair" \
-        [format "Vrpair rpair 0 %g" $vpair] \
-        [format "Irvb1 vdd vb1 %g" [expr {$unit / [dict get $sizes ncas m]}]] \
-        [unit_device $sizes RNCAS ncas vb1 vb1 rpair] \
-        "" \
-        "* PMOS cascode gate: load drains at vdd - vload" \
-        [format "Vrload vdd rload %g" $vload] \
-        [format "Irvb2 vb2 0 %g" [expr {$unit / [dict get $sizes pcas m]}]] \
-        [unit_device $sizes RPCAS pcas vb2 vb2 rload] \
-        "" \
+        {*}[replica $sizes $unit pair RPAIR vcmi rtail "vdd vcmi" \
+            "Vrtail rtail 0 $vtail" "input common mode: tail node at vtail"] \
+        {*}[replica $sizes $unit ncas RNCAS vb1 rpair "vdd vb1" \
+            "Vrpair rpair 0 $vpair" "NMOS cascode gate: pair drains at vpair"] \
+        {*}[replica $sizes $unit pcas RPCAS vb2 rload "vb2 0" \
+            "Vrload vdd rload $vload" "PMOS cascode gate: load drains at vdd - vload"] \
         "* output common-mode reference, rising with the supply" \
         "Vcmo vcmo 0 {vcmo_ref}" \
         "" \
@@ -109,6 +100,15 @@ proc bench_bias {sizes targets} {
         "Ecmrest cmrest 0 vdd 0 0.6" \
         "Bcmfb cmfb 0 V = {max(0, min(v(vdd), v(cmraw)))}"]
     return "[join $lines \n]\n"
+}
+
+# one diode-connected unit of a role, fed its share of the current, with its
+# source held by the given source line
+proc replica {sizes unit role name node source feed hold comment} {
+    set current [expr {$unit / [dict get $sizes $role m]}]
+    list "* $comment" $hold \
+        [format "I%s %s %g" [string tolower $name] $feed $current] \
+        [unit_device $sizes $name $role $node $node $source] ""
 }
 
 proc unit_device {sizes name role drain gate source} {

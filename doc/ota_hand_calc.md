@@ -154,3 +154,23 @@ capacitance.
 A halved tail (`tests/faults/tail_halved.patch`) halves the slew rate and
 lowers gm, and the schematic then reads 37.5 ns at ss, 125 C, 3.0 V, so
 the fault fails the settling row.
+
+## Gain at the integrator's swing
+
+`benches/ota_swing.sp` holds the outputs 0.341 VDD apart with a DC-only loop
+and reads the small-signal gain there, once for each sign. Its first version
+swept the differential input in DC and took the slope at the same output
+voltage. Both read 73.07 dB at tt, 27 C, 5.5 V, and 41.74 dB with the
+reference held at 1.75 V, so the faster AC form replaced the sweep.
+
+## After extraction
+
+`signoff run signoff/sdm.toml` simulates the benches on Magic's extraction
+of `build/gds/ota.gds` (2630 um2) at all seven corners, each at -40, 27 and
+125 C and at 3.0 and 5.5 V.
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| ota_gain | 70.6 dB | ff, 125 C, 3.0 V | 60 dB at least |
+| ota_settle | 22.5 ns | ss, capacitors high, 125 C, 3.0 V | 30 ns at most |
+| ota_swing_gain | 63.8 dB | ff, 125 C, 3.0 V | 60 dB at least |

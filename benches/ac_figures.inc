@@ -9,7 +9,6 @@ meas ac ugf when gain_db_all=0 fall=1
 meas ac phase_ugf find phase_deg at=$&ugf
 let ugf_mhz = ugf / 1e6
 let pm_deg = 180 + phase_ugf
-echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 .endc

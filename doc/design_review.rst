@@ -26,8 +26,9 @@ First review
        and loads (``design/ota.tcl``). Gain is taken from each device's own gm
        and gds at its own VDS in ``doc/ota_hand_calc.md``.
      - Row ota_gain on the extracted OTA over the whole grid, binding at
-       ff, 125 C, 3.0 V (``signoff run signoff/sdm.toml``). The sizer's
-       prediction proof is ``unbuilt:proof:prediction``.
+       ff, 125 C, 3.0 V with 70.6 dB (``signoff run signoff/sdm.toml``).
+       The planted fault cascode_short fails it. The sizer's prediction
+       proof is ``unbuilt:proof:prediction``.
    * - DR-2
      - Fixed input common mode leaves the tail 0.24 V at fs, -40 C; supply
        dividers put the tail node at 1.7 V at 5.5 V.
@@ -98,9 +99,10 @@ First review
        mirrored from ibias (``cells/ota.spice``), so the OTA's current is the
        mirror's. The tail is sized for about 25 % margin on settling at its
        worst point, not more.
-     - Row ota_settle over the grid; the planted fault
-       ``tests/faults/tail_halved.patch`` where it is listed in
-       ``signoff/sdm.toml``, otherwise ``unbuilt:fault:tail_halved``.
+     - Row ota_settle over the grid, and the planted fault tail_halved
+       (``tests/faults/tail_halved.patch``), which the faults check of
+       ``signoff run signoff/sdm.toml`` catches at 38.8 ns (ss, 125 C,
+       3.0 V, extracted).
    * - DR-12
      - 128 ones read -4096 in a 13-bit decimator.
      - medium

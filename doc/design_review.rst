@@ -153,6 +153,9 @@ the shortest run or calculation that shows it.
    * - R2-1
      - With the resistor alone at its high corner, a 1/R core gives 1/1.15 =
        87 % of the design current, below the 90 % that bias_startup asks.
+       An ngspice operating point of res_xhigh_po, 1 x 20 um, reads
+       42.40 kohm at the nominal corner and 48.75 kohm at the high one, so
+       87.0 %.
        The two bias rows together allow 0.90 to 1.25 of one design value, and
        the untrimmed resistor already takes 1.15/0.85 = 1.35 of that 1.39.
      - high
@@ -178,7 +181,9 @@ the shortest run or calculation that shows it.
    * - R2-3
      - The bitstream's mean is vin/VDD, so ripple on VDD multiplies the
        signal: 100 mV at 100 kHz with a -3 dBFS DC input leaves 71 mV at the
-       input, 3 dB of rejection. A zero or a 43.75 kHz input hides it.
+       input, 3 dB of rejection. An ideal 1-bit first-order loop in numpy
+       (65536 samples, 3.0 V, that input and ripple) leaves 87 mV, 1.2 dB. A
+       zero or a 43.75 kHz input hides it.
      - high
      - Not built. sdm_psrr must also run with a -3 dBFS DC input; the DAC
        needs a reference that rejects ripple, or the psrr row stays pending

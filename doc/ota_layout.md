@@ -3,7 +3,8 @@
 `layout/ota.tcl` draws the OTA with Magic's sky130 device generators from the
 sizes in `design/ota.tcl`, so a new sizing redraws the cell without edits.
 `make layouts` runs it and writes `build/gds/ota.gds`; no layout output is
-committed. At the present sizes the cell is 45.3 um wide and 58.1 um tall.
+committed. At the present sizes the cell is 45.3 um wide and 58.1 um tall,
+and `signoff run signoff/sdm.toml` reports ota.area_um2 = 2630.
 
 The cell is stacked on its vertical axis, from vss at the bottom to vdd at the
 top:

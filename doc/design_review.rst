@@ -166,8 +166,9 @@ the shortest run or calculation that shows it.
    * - R2-2
      - With the output common mode fixed at 1.75 V, the integrator's
        ±0.94 V per side at 5.5 V takes the low output to 0.81 V and the NMOS
-       cascode out of saturation. ``benches/ota_swing.sp`` at 5.5 V with the
-       reference held at 1.75 V read 41.7 dB of gain at tt and 45.1 to 45.6 dB
+       cascode out of saturation. The decks of ``signoff sim
+       signoff/sdm.toml ota_swing --schematic --at vdd=5.5``, rerun with the
+       reference held at 1.75 V, read 41.7 dB of gain at tt and 45.1 to 45.6 dB
        at ff_cold_high, ss_cold_low and fs_cold_low; at sf_hot_high the
        output never reached the swing.
      - high

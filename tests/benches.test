@@ -67,4 +67,26 @@ test ac-below-unity {a gain under 0 dB gives errors and no ugf} -body {
     list [dict exists $figures ugf_mhz] [expr {[llength $errors] > 0}]
 } -result {0 1}
 
+# gain at the swing, 0.3414 x 3.0 V = 1.024 V differential
+test swing-high-first {the lower gain counts, positive side higher} -body {
+    figure swing_high_first gain_swing_db
+} -result 40
+
+test swing-low-first {the lower gain counts, negative side higher} -body {
+    figure swing_low_first gain_swing_db
+} -result 40
+
+test swing-knee-beyond {full gain up to just past the swing} -body {
+    figure swing_knee_beyond gain_swing_db
+} -result 60
+
+test swing-knee-before {gain lost just short of the swing} -body {
+    figure swing_knee_before gain_swing_db
+} -result 20
+
+test swing-no-output {a deck without the output node gives errors and no figure} -body {
+    lassign [run_deck [file join $::cases swing_no_output.sp]] figures errors
+    list [dict exists $figures gain_swing_db] [expr {[llength $errors] > 0}]
+} -result {0 1}
+
 cleanupTests

@@ -1,0 +1,6 @@
+Swing case: gain 1000 out to 1.03 V, just past the 1.024 V swing at 3.0 V, then 10
+.param vdd=3.0
+Bp outp 0 V = {abs(v(vid)) < 1.03e-3 ? 1000 * v(vid) : sgn(v(vid)) * (1.03 + 10 * (abs(v(vid)) - 1.03e-3))}
+Rn outn 0 1
+.include $ROOT/benches/swing_figures.inc
+.end

@@ -147,21 +147,26 @@ With the 0.5 ns edge that is 19.0 ns, against 21.8 ns from the bench
 (`signoff sim signoff/sdm.toml ota_step --schematic --corner ss_hot_low
 --at vdd=3.0 --at temp=125`). Slewing takes half the time, so the tail
 current matters more than the pair's gm. The 150 uA tail leaves about 25 %
-margin to the 30 ns row at this corner on the schematic; the first sizing at
-120 uA read 27.3 ns there, which was too little once extraction adds its
-capacitance.
+margin to the 30 ns row at this corner on the schematic. The first sizing at
+120 uA read 27.3 ns there (`signoff sim signoff/sdm.toml ota_step
+--schematic`, ss_hot_low, 125 C, 3.0 V), which was too little once extraction
+adds its capacitance.
 
 A halved tail (`tests/faults/tail_halved.patch`) halves the slew rate and
-lowers gm, and the schematic then reads 37.5 ns at ss, 125 C, 3.0 V, so
-the fault fails the settling row.
+lowers gm. With it applied, `signoff sim signoff/sdm.toml ota_step
+--schematic` reads 37.5 ns at ss_cold_low, 125 C, 3.0 V, so the fault fails
+the settling row.
 
 ## Gain at the integrator's swing
 
 `benches/ota_swing.sp` holds the outputs 0.341 VDD apart with a DC-only loop
 and reads the small-signal gain there, once for each sign. Its first version
 swept the differential input in DC and took the slope at the same output
-voltage. Both read 73.07 dB at tt, 27 C, 5.5 V, and 41.74 dB with the
-reference held at 1.75 V, so the faster AC form replaced the sweep.
+voltage. Both read 73.07 dB at tt, 27 C, 5.5 V (`signoff sim
+signoff/sdm.toml ota_swing --schematic --corner tt --at vdd=5.5`), and
+41.74 dB when the run's deck was rerun with vcmo_ref set to 1.75 V, so the
+faster AC form replaced the sweep. The measurement itself is in
+`benches/swing_figures.inc`, with its cases in `tests/benches.test`.
 
 ## After extraction
 

@@ -1,15 +1,40 @@
-# Gomtra: sizes, netlists, layouts, benches and sign-off
+# Gomtra: device tables, sizes, netlists, layouts, benches and sign-off
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/sdm.toml
+JOBS ?= $(shell nproc)
 
 GENERATED := cells/ota.spice benches/ota_bias.inc
 LAYOUTS := build/gds/ota.gds
+CORNERS := tt ss ff sf fs
+TABLE_DIR := build/tables
+TABLES := $(CORNERS:%=$(TABLE_DIR)/%.done) $(TABLE_DIR)/widths.done
 
-.PHONY: all netlists layouts typical test check-generated check clean
+.PHONY: all tables table-runs netlists layouts typical accuracy study test \
+	unit-tests check-generated check clean
 
-all: netlists layouts typical
+all: tables netlists layouts typical
+
+# device tables, one ngspice worker per corner
+tables:
+	$(MAKE) -j$(JOBS) table-runs
+	tclsh tables/resistors.tcl $(TABLE_DIR)/resistor_tc.md $(TABLE_DIR)
+
+table-runs: $(TABLES)
+
+$(TABLE_DIR)/%.done: tables/sweep.sp tables/build.tcl
+	tclsh tables/build.tcl $* $(TABLE_DIR)
+	touch $@
+
+# the reader against direct operating points, 100 random biases per case
+accuracy: tables
+	tclsh tables/accuracy.tcl $(TABLE_DIR) build/accuracy 100
+
+# the ideal loop behind doc/thesis_numbers.md
+study:
+	python3 benches/ideal_loop_study.py
 
 # netlists from the sizes
 netlists: $(GENERATED)
@@ -35,9 +60,14 @@ check-generated:
 	tclsh cells/ota_netlist.tcl design/ota.tcl build/generated/ota.spice build/generated/ota_bias.inc
 	cmp cells/ota.spice build/generated/ota.spice
 	cmp benches/ota_bias.inc build/generated/ota_bias.inc
+	tclsh tables/resistors.tcl build/generated/resistor_tc.md build/generated
+	cmp doc/resistor_tc.md build/generated/resistor_tc.md
 
-test: check-generated
+unit-tests: tables
 	tclsh tests/all.tcl
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+test: check-generated unit-tests
 
 check: test layouts
 	signoff run $(CONFIG)

@@ -1,0 +1,536 @@
+# gm/ID tables of the 5 V devices: the reader and look_up
+#
+#   set nch [gomtra::load_tables nfet_g5v0d10v5 -corner ss -temp 125 -vdd 3]
+#   gomtra::look_up $nch ID_W VGS 0.9 L 1 VDS 0.5 VSB 0.25
+#   gomtra::look_up $nch VGS GM_ID 12 L 1 VDS 0.5
+#
+# Outputs are a table column (ID_W GM_ID GDS_ID GMB_ID FT VDSAT VTH CGG_W
+# CGS_W CGD_W CDB_W), VGS, or a ratio of ID GM GDS GMB CGG CGS CGD CDB W such
+# as GM_CGG or GM_GDS. As in the gm/ID starter kit, L defaults to the
+# shortest length, VDS to half the table's supply and VSB to 0. PMOS values
+# are magnitudes: VGS is VSG, VDS is VSD and VSB is VBS.
+
+namespace eval gomtra {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable kits {sky130A}
+    variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5}
+    variable columns {VGS VDS VSB ID_W GM_ID GDS_ID GMB_ID FT VDSAT VTH CGG_W CGS_W CGD_W CDB_W}
+    variable quantities {ID_W GM_ID GDS_W GMB_ID FT VDSAT VTH CGG_W CGS_W CGD_W CDB_W}
+
+    # Quantities interpolated as logarithms: drain current and fT rise
+    # exponentially with VGS in weak inversion, and gds moves by decades
+    # with VDS near the saturation edge. Along VDS the current is close to
+    # linear in triode, so only gds is taken as a logarithm there.
+    variable log_along_vgs {ID_W GDS_W FT}
+    variable log_along_vds {GDS_W}
+
+    # sheets: path -> dict with the file's grid and its columns
+    variable sheets
+    array set sheets {}
+}
+
+proc gomtra::fail {message} {
+    return -code error -errorcode {GOMTRA TABLE} $message
+}
+
+proc gomtra::tag {value} {
+    format %d [expr {round($value * 1000)}]
+}
+
+# Chooses device, corner, temperature and supply once; returns a handle
+proc gomtra::load_tables {device args} {
+    variable kits
+    variable devices
+    variable root
+    set options [dict create -corner {} -temp {} -vdd {} -kit sky130A \
+        -dir [file join $root build tables] -width {}]
+    foreach {name value} $args {
+        if {![dict exists $options $name]} {
+            fail "load_tables: unknown option '$name', expected one of [join [dict keys $options] {, }]"
+        }
+        dict set options $name $value
+    }
+    dict with options {}
+    if {$device ni $devices} {
+        fail "load_tables: unknown device '$device', the tables hold [join $devices { and }]"
+    }
+    set kit ${-kit}
+    if {$kit ni $kits} {
+        fail "load_tables: unknown kit '$kit', the tables are built for [join $kits { and }]"
+    }
+    foreach name {-corner -temp -vdd} {
+        if {[dict get $options $name] eq ""} {
+            fail "load_tables: $device needs $name"
+        }
+    }
+    foreach name {-temp -vdd} {
+        if {![string is double -strict [dict get $options $name]]} {
+            fail "load_tables: $name must be a number, not '[dict get $options $name]'"
+        }
+    }
+    set pattern [format "%s_%s_t%s_v%g_l*" $device ${-corner} [format %g ${-temp}] ${-vdd}]
+    if {${-width} ne ""} {
+        append pattern _w[tag ${-width}]
+    }
+    set paths [glob -nocomplain -directory ${-dir} $pattern.tbl.gz $pattern.tbl]
+    if {${-width} eq ""} {
+        set paths [lsearch -all -inline -not -regexp $paths {_w\d+\.tbl}]
+    }
+    if {![llength $paths]} {
+        fail "load_tables: no table for $device at corner ${-corner}, ${-temp} C, ${-vdd} V in ${-dir} (make tables builds them)"
+    }
+    set lengths {}
+    foreach path $paths {
+        regexp {_l(\d+)(_w\d+)?\.tbl} [file tail $path] -> nanometres
+        dict set lengths [expr {$nanometres / 1000.0}] $path
+    }
+    dict create kit $kit device $device corner ${-corner} temp ${-temp} vdd ${-vdd} \
+        lengths [lsort -real -stride 2 -index 0 $lengths]
+}
+
+proc gomtra::read_table {path} {
+    if {[string match *.gz $path]} {
+        set channel [open $path rb]
+        set data [read $channel]
+        close $channel
+        if {[catch {zlib gunzip $data} text]} {
+            fail "table $path is truncated or corrupt: $text"
+        }
+    } else {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+    }
+    return $text
+}
+
+# Parses one table file into its grid: VSB, VDS and VGS values and, for every
+# VSB and VDS, each column as a list along VGS. The header must name the
+# file's own kit, device, corner, temperature, supply and length, every row
+# must hold 14 numbers, and the rows must fill the whole grid.
+proc gomtra::sheet {handle length} {
+    variable sheets
+    variable columns
+    set path [dict get $handle lengths $length]
+    if {[info exists sheets($path)]} {
+        return $sheets($path)
+    }
+    set text [read_table $path]
+    set lines [split [string trimright $text \n] \n]
+
+    set header {}
+    set expected [format "kit %s device %s corner %s temp %s vdd %s length %s" \
+        [dict get $handle kit] [dict get $handle device] [dict get $handle corner] \
+        [format %g [dict get $handle temp]] [format %g [dict get $handle vdd]] [format %g $length]]
+    foreach line [lrange $lines 0 3] {
+        if {[string index $line 0] ne "#"} {
+            fail "table $path: header ends early at '$line'"
+        }
+    }
+    set described [lindex $lines 1]
+    if {![regexp {^# kit (\S+) device (\S+) corner (\S+) temp (\S+) vdd (\S+) length (\S+)} \
+            $described -> kit device corner temp vdd file_length]
+        || [format "kit %s device %s corner %s temp %g vdd %g length %g" \
+            $kit $device $corner $temp $vdd $file_length] ne $expected} {
+        fail "table $path: header '[string range $described 2 end]' does not match $expected"
+    }
+    if {[lindex $lines 3] ne "# [join $columns { }]"} {
+        fail "table $path: column line '[lindex $lines 3]' is not '# [join $columns { }]'"
+    }
+
+    set buckets {}
+    set number 4
+    foreach line [lrange $lines 4 end] {
+        incr number
+        if {[catch {llength $line} count] || $count != 14} {
+            fail "table $path, line $number: garbled row '[string trim $line]'"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                fail "table $path, line $number: '$value' is not a number"
+            }
+        }
+        lassign $line gate drain body
+        dict lappend buckets [list $body $drain] $line
+    }
+
+    set bodies [lsort -real -unique [lmap key [dict keys $buckets] {lindex $key 0}]]
+    set drains [lsort -real -unique [lmap key [dict keys $buckets] {lindex $key 1}]]
+    set gates {}
+    set grid [dict create path $path bodies $bodies drains $drains]
+    dict for {key rows} $buckets {
+        set rows [lsort -real -index 0 $rows]
+        set these [lmap row $rows {lindex $row 0}]
+        if {$gates eq ""} {
+            set gates $these
+        } elseif {$these ne $gates} {
+            fail "table $path is not a whole grid: VSB [lindex $key 0], VDS [lindex $key 1] has [llength $these] VGS points, not [llength $gates]"
+        }
+        set table {}
+        foreach column $columns index [lsearch -all $columns *] {
+            dict set table $column [lmap row $rows {lindex $row $index}]
+        }
+        dict set grid column [lsearch -exact -real $bodies [lindex $key 0]],[lsearch -exact -real $drains [lindex $key 1]] $table
+    }
+    if {[dict size $buckets] != [llength $bodies] * [llength $drains]} {
+        fail "table $path is not a whole grid: [dict size $buckets] VSB and VDS pairs, not [llength $bodies] x [llength $drains]"
+    }
+    if {[llength [lsort -unique $gates]] != [llength $gates]} {
+        fail "table $path repeats a VGS point"
+    }
+    dict set grid gates $gates
+    set sheets($path) $grid
+    return $grid
+}
+
+# interpolation
+
+# Cubic Hermite interpolation on a grid of any spacing: the slope at each
+# inner point is that of the parabola through its neighbours, and the end
+# intervals use the secant.
+proc gomtra::cubic {xs ys x} {
+    set last [expr {[llength $xs] - 1}]
+    set i [lsearch -sorted -real -bisect $xs $x]
+    if {$i < 0} {
+        set i 0
+    } elseif {$i >= $last} {
+        set i [expr {$last - 1}]
+    }
+    if {$last == 0} {
+        return [lindex $ys 0]
+    }
+    set x0 [lindex $xs $i]
+    set x1 [lindex $xs $i+1]
+    set y0 [lindex $ys $i]
+    set y1 [lindex $ys $i+1]
+    set h [expr {$x1 - $x0}]
+    set secant [expr {($y1 - $y0) / $h}]
+    set m0 $secant
+    set m1 $secant
+    if {$i > 0} {
+        set hp [expr {$x0 - [lindex $xs $i-1]}]
+        set dp [expr {($y0 - [lindex $ys $i-1]) / $hp}]
+        set m0 [expr {($h * $dp + $hp * $secant) / ($h + $hp)}]
+    }
+    if {$i + 1 < $last} {
+        set hn [expr {[lindex $xs $i+2] - $x1}]
+        set dn [expr {([lindex $ys $i+2] - $y1) / $hn}]
+        set m1 [expr {($hn * $secant + $h * $dn) / ($h + $hn)}]
+    }
+    set t [expr {($x - $x0) / $h}]
+    set t2 [expr {$t * $t}]
+    set t3 [expr {$t2 * $t}]
+    expr {(2 * $t3 - 3 * $t2 + 1) * $y0 + ($t3 - 2 * $t2 + $t) * $h * $m0
+        + (-2 * $t3 + 3 * $t2) * $y1 + ($t3 - $t2) * $h * $m1}
+}
+
+# Interpolates with the quantity's own transform on this axis
+proc gomtra::along {quantity axis xs ys x} {
+    variable log_along_$axis
+    if {$quantity in [set log_along_$axis]} {
+        set positive 1
+        foreach y $ys {
+            if {$y <= 0} {
+                set positive 0
+                break
+            }
+        }
+        if {$positive} {
+            return [expr {exp([cubic $xs [lmap y $ys {expr {log($y)}}] $x])}]
+        }
+    }
+    cubic $xs $ys $x
+}
+
+# The indices of the grid points that a cubic at x uses
+proc gomtra::neighbours {xs x} {
+    set last [expr {[llength $xs] - 1}]
+    set i [lsearch -sorted -real -bisect $xs $x]
+    set i [expr {max(0, min($i, $last - 1))}]
+    set first [expr {max(0, $i - 1)}]
+    set end [expr {min($last, $i + 2)}]
+    set result {}
+    for {set k $first} {$k <= $end} {incr k} {
+        lappend result $k
+    }
+    return $result
+}
+
+# Every quantity of one VDS column at a VGS
+proc gomtra::in_column {grid body drain gate {wanted {}}} {
+    variable quantities
+    if {$wanted eq ""} {
+        set wanted $quantities
+    }
+    set table [dict get $grid column $body,$drain]
+    set gates [dict get $grid gates]
+    set id [dict get $table ID_W]
+    set values {}
+    foreach quantity $wanted {
+        switch $quantity {
+            GDS_W {
+                set ys [lmap ratio [dict get $table GDS_ID] current $id {expr {$ratio * $current}}]
+            }
+            default {
+                set ys [dict get $table $quantity]
+            }
+        }
+        dict set values $quantity [along $quantity vgs $gates $ys $gate]
+    }
+    return $values
+}
+
+# Every quantity at one VSB of the grid, a VDS and, for each VDS column, its
+# own VGS (a list of the same length as the columns used)
+proc gomtra::across_columns {grid body drain gate_of {wanted {}}} {
+    variable quantities
+    if {$wanted eq ""} {
+        set wanted $quantities
+    }
+    set drains [dict get $grid drains]
+    set used [neighbours $drains $drain]
+    set xs [lmap j $used {lindex $drains $j}]
+    set gates [lmap j $used {{*}$gate_of $grid $body $j}]
+    set points [lmap j $used gate $gates {in_column $grid $body $j $gate $wanted}]
+    set values [dict create VGS [cubic $xs $gates $drain]]
+    foreach quantity $wanted {
+        set ys [lmap point $points {dict get $point $quantity}]
+        dict set values $quantity [along $quantity vds $xs $ys $drain]
+    }
+    return $values
+}
+
+proc gomtra::fixed_gate {gate grid body column} {
+    return $gate
+}
+
+# The VGS of one column where gm/ID equals the target, on the branch above
+# the gm/ID peak. A target above the peak or below the value at the highest
+# VGS is outside the table.
+proc gomtra::gate_at_ratio {target where grid body column} {
+    set table [dict get $grid column $body,$column]
+    set gates [dict get $grid gates]
+    set ratios [dict get $table GM_ID]
+    set peak 0
+    foreach ratio $ratios index [lsearch -all $ratios *] {
+        if {$ratio > [lindex $ratios $peak]} {
+            set peak $index
+        }
+    }
+    set drain [lindex [dict get $grid drains] $column]
+    set body_value [lindex [dict get $grid bodies] $body]
+    if {$target > [lindex $ratios $peak]} {
+        fail "look_up: GM_ID $target is above the table's largest, [lindex $ratios $peak], $where at VDS $drain, VSB $body_value"
+    }
+    if {$target < [lindex $ratios end]} {
+        fail "look_up: GM_ID $target is below the table's smallest, [lindex $ratios end] at VGS [lindex $gates end], $where at VDS $drain, VSB $body_value"
+    }
+    for {set i $peak} {$i < [llength $ratios] - 1} {incr i} {
+        if {[lindex $ratios $i+1] <= $target} {
+            break
+        }
+    }
+    set low [lindex $gates $i]
+    set high [lindex $gates $i+1]
+    for {set step 0} {$step < 50} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[cubic $gates $ratios $middle] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {($low + $high) / 2.0}
+}
+
+# Lagrange cubic through all four VSB values, which follows the square-root
+# body effect closely
+proc gomtra::across_bodies {quantity bodies ys body} {
+    variable log_along_vgs
+    set logarithm [expr {$quantity in $log_along_vgs}]
+    if {$logarithm} {
+        foreach y $ys {
+            if {$y <= 0} {
+                set logarithm 0
+            }
+        }
+    }
+    if {$logarithm} {
+        set ys [lmap y $ys {expr {log($y)}}]
+    }
+    set result 0.0
+    foreach xi $bodies yi $ys {
+        set term $yi
+        foreach xj $bodies {
+            if {$xj != $xi} {
+                set term [expr {$term * ($body - $xj) / ($xi - $xj)}]
+            }
+        }
+        set result [expr {$result + $term}]
+    }
+    expr {$logarithm ? exp($result) : $result}
+}
+
+proc gomtra::output {values name where} {
+    set direct {ID_W GM_ID GMB_ID FT VDSAT VTH CGG_W CGS_W CGD_W CDB_W VGS VDS VSB}
+    if {$name in $direct} {
+        return [dict get $values $name]
+    }
+    set id [dict get $values ID_W]
+    set base [dict create ID $id GM [expr {[dict get $values GM_ID] * $id}] \
+        GDS [dict get $values GDS_W] GMB [expr {[dict get $values GMB_ID] * $id}] \
+        CGG [dict get $values CGG_W] CGS [dict get $values CGS_W] \
+        CGD [dict get $values CGD_W] CDB [dict get $values CDB_W] W 1.0]
+    if {![regexp {^([A-Z]+)_([A-Z]+)$} $name -> top bottom]
+            || ![dict exists $base $top] || ![dict exists $base $bottom]} {
+        fail "look_up: unknown output '$name' $where"
+    }
+    expr {[dict get $base $top] / [dict get $base $bottom]}
+}
+
+proc gomtra::look_up {handle name args} {
+    set where "for [dict get $handle device] at [dict get $handle corner], [dict get $handle temp] C, [dict get $handle vdd] V"
+    set lengths [dict keys [dict get $handle lengths]]
+    set inputs [dict create L [lindex $lengths 0] VDS [expr {[dict get $handle vdd] / 2.0}] VSB 0]
+    if {[llength $args] % 2} {
+        fail "look_up: inputs come in name and value pairs, not '$args'"
+    }
+    foreach {input value} $args {
+        if {$input ni {L VGS GM_ID VDS VSB}} {
+            fail "look_up: unknown input '$input', expected L, VGS or GM_ID, VDS and VSB"
+        }
+        foreach item $value {
+            if {![string is double -strict $item]} {
+                fail "look_up: $input must be a number, not '$item'"
+            }
+        }
+        dict set inputs $input $value
+    }
+    if {[dict exists $inputs VGS] == [dict exists $inputs GM_ID]} {
+        fail "look_up: give either VGS or GM_ID $where"
+    }
+    set length [dict get $inputs L]
+    set match [lsearch -exact -real $lengths $length]
+    if {$match < 0} {
+        fail "look_up: L $length is not a table length ([join $lengths {, }]) $where"
+    }
+    set grid [sheet $handle [lindex $lengths $match]]
+    set where "$where, L $length"
+
+    set drain [dict get $inputs VDS]
+    set body [dict get $inputs VSB]
+    set drains [dict get $grid drains]
+    set bodies [dict get $grid bodies]
+    set gates [dict get $grid gates]
+    if {$drain < [lindex $drains 0] || $drain > [lindex $drains end]} {
+        fail "look_up: VDS $drain is outside the table's [lindex $drains 0] to [lindex $drains end] V $where"
+    }
+    if {$body < [lindex $bodies 0] || $body > [lindex $bodies end]} {
+        fail "look_up: VSB $body is outside the table's [lindex $bodies 0] to [lindex $bodies end] V $where"
+    }
+
+    if {[dict exists $inputs VGS]} {
+        set primary VGS
+    } else {
+        set primary GM_ID
+    }
+    set results {}
+    foreach value [dict get $inputs $primary] {
+        if {$primary eq "VGS" && ($value < [lindex $gates 0] || $value > [lindex $gates end])} {
+            fail "look_up: VGS $value is outside the table's [lindex $gates 0] to [lindex $gates end] V $where"
+        }
+        set values [at_bias $grid $primary $value $drain $body $where]
+        dict set values VDS $drain
+        dict set values VSB $body
+        lappend results [output $values $name $where]
+    }
+    if {[llength $results] == 1} {
+        return [lindex $results 0]
+    }
+    return $results
+}
+
+# Every quantity at a VGS or gm/ID, a VDS and a VSB. Between VSB grid values
+# every VSB sheet is read at the same overdrive VGS - VTH, or at the same
+# gm/ID, and each quantity is interpolated across the four sheets. At a
+# fixed VGS the current in weak inversion moves with the threshold, which
+# is not linear in VSB.
+proc gomtra::at_bias {grid primary value drain body where} {
+    variable quantities
+    set bodies [dict get $grid bodies]
+    set gates [dict get $grid gates]
+    set exact [lsearch -exact -real $bodies $body]
+    set all [lsearch -all $bodies *]
+    if {$primary eq "GM_ID"} {
+        set gate_of [list gate_at_ratio $value $where]
+        if {$exact >= 0} {
+            return [across_columns $grid $exact $drain $gate_of]
+        }
+        # A gm/ID near the peak may lie beyond the sheets further from the
+        # VSB asked for, so only the two around it must reach it.
+        set upper [lsearch -sorted -real -bisect $bodies $body]
+        set used {}
+        set sheets {}
+        foreach k $all {
+            if {[catch {across_columns $grid $k $drain $gate_of} sheet]} {
+                if {$k == $upper || $k == $upper + 1} {
+                    return -code error -errorcode {GOMTRA TABLE} $sheet
+                }
+                continue
+            }
+            lappend used [lindex $bodies $k]
+            lappend sheets $sheet
+        }
+        set bodies $used
+    } else {
+        if {$exact >= 0} {
+            set values [across_columns $grid $exact $drain [list fixed_gate $value]]
+            dict set values VGS $value
+            return $values
+        }
+        set thresholds [lmap k $all {
+            dict get [across_columns $grid $k $drain [list fixed_gate $value] VTH] VTH
+        }]
+        set threshold [across_bodies VTH $bodies $thresholds $body]
+        set sheets [lmap k $all own $thresholds {
+            set shifted [expr {min(max($value - $threshold + $own, [lindex $gates 0]), [lindex $gates end])}]
+            across_columns $grid $k $drain [list fixed_gate $shifted]
+        }]
+    }
+    set values {}
+    foreach quantity [list {*}$quantities VGS] {
+        dict set values $quantity [across_bodies $quantity $bodies \
+            [lmap sheet $sheets {dict get $sheet $quantity}] $body]
+    }
+    if {$primary eq "VGS"} {
+        dict set values VGS $value
+        dict set values VTH $threshold
+        return $values
+    }
+    refine $grid $value $drain $body $where [dict get $values VGS]
+}
+
+# Between VSB grid values the gm/ID lookup is made the inverse of the VGS
+# lookup: from the blended estimate, secant steps on VGS until the VGS
+# lookup gives the target gm/ID. Near the gm/ID peak the slope vanishes and
+# the estimate stands.
+proc gomtra::refine {grid target drain body where gate} {
+    set gates [dict get $grid gates]
+    set values [at_bias $grid VGS $gate $drain $body $where]
+    set step 0.002
+    for {set iteration 0} {$iteration < 8} {incr iteration} {
+        set miss [expr {[dict get $values GM_ID] - $target}]
+        if {abs($miss) <= 1e-6 * $target} {
+            break
+        }
+        set next [at_bias $grid VGS [expr {$gate + $step}] $drain $body $where]
+        set slope [expr {([dict get $next GM_ID] - [dict get $values GM_ID]) / $step}]
+        if {$slope >= 0} {
+            break
+        }
+        set gate [expr {min(max($gate - $miss / $slope, [lindex $gates 0]), [lindex $gates end])}]
+        set values [at_bias $grid VGS $gate $drain $body $where]
+        set step [expr {max(1e-4, min(0.002, abs($miss / $slope)))}]
+    }
+    return $values
+}

@@ -28,9 +28,11 @@ $(TABLE_DIR)/%.done: tables/sweep.sp tables/build.tcl
 	tclsh tables/build.tcl $* $(TABLE_DIR)
 	touch $@
 
-# the reader against direct operating points, 100 random biases per case
+# the reader against direct operating points, 100 random biases per case,
+# and the second width against the unit width
 accuracy: tables
 	tclsh tables/accuracy.tcl $(TABLE_DIR) build/accuracy 100
+	tclsh tables/width_error.tcl $(TABLE_DIR)
 
 # the ideal loop behind doc/thesis_numbers.md
 study:
@@ -55,13 +57,16 @@ typical: netlists
 	signoff sim $(CONFIG) ota_step --schematic --corner tt
 
 # committed generated files must equal a fresh build
-check-generated:
+check-generated: tables
 	mkdir -p build/generated
 	tclsh cells/ota_netlist.tcl design/ota.tcl build/generated/ota.spice build/generated/ota_bias.inc
 	cmp cells/ota.spice build/generated/ota.spice
 	cmp benches/ota_bias.inc build/generated/ota_bias.inc
 	tclsh tables/resistors.tcl build/generated/resistor_tc.md build/generated
 	cmp doc/resistor_tc.md build/generated/resistor_tc.md
+	tclsh tables/build.tcl sample $(TABLE_DIR) build/generated
+	cmp tests/cases/nfet_g5v0d10v5_ss_t125_v3_l1000.tbl build/generated/nfet_g5v0d10v5_ss_t125_v3_l1000.tbl
+	cmp tests/cases/pfet_g5v0d10v5_ss_t125_v3_l1000.tbl build/generated/pfet_g5v0d10v5_ss_t125_v3_l1000.tbl
 
 unit-tests: tables
 	tclsh tests/all.tcl

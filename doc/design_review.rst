@@ -29,6 +29,12 @@ First review
        ff, 125 C, 3.0 V with 70.6 dB (``signoff run signoff/sdm.toml``).
        The planted fault cascode_short fails it. The sizer's prediction
        proof is ``unbuilt:proof:prediction``.
+       Table part: the device tables step VDS by 25 mV up to 1 V, and the
+       reader interpolates log(gds) at each device's own VDS
+       (``doc/device_tables.md``). ``make accuracy`` reads gds/ID within
+       0.27 % of ngspice operating points at 400 random biases off the
+       grid, and the test built-direct in ``tests/tables.test`` holds one
+       bias of each device within 2 %.
    * - DR-2
      - Fixed input common mode leaves the tail 0.24 V at fs, -40 C; supply
        dividers put the tail node at 1.7 V at 5.5 V.
@@ -45,15 +51,25 @@ First review
        starting state.
      - high
      - Circuit losses budgeted against an ideal replay printed beside the
-       measured SNDR.
-     - sdm_fft and the long-record target, ``unbuilt:cell:sdm`` and
-       ``unbuilt:bench:fft_long``.
+       measured SNDR. The replay is ``ideal_loop`` in ``benches/sndr.py``.
+     - The ideal loop's own spread, counted as the FFT bench will count it,
+       is in ``doc/thesis_numbers.md`` (``python3
+       benches/ideal_loop_study.py``, 201 offsets up to 1 % of full scale
+       by 8 start states): median 53.51 dB, 5th percentile 50.48 dB, worst
+       48.33 dB. Counted with an unweighted fit the same runs read 52.29,
+       49.04 and 47.24 dB, close to the figures of the failing case. The
+       bench figures come with sdm_fft and the long-record target,
+       ``unbuilt:cell:sdm`` and ``unbuilt:bench:fft_long``.
    * - DR-4
      - Dropping bins around the tone loses up to 8.7 dB on one record.
      - medium
      - Fit and subtract DC and tone, window the residual, sum with the signal
-       bins. See also R2-4 below.
-     - The FFT post-script's tests, with ``unbuilt:cell:sdm``.
+       bins (``benches/sndr.py``). See also R2-4 and R3-5 below.
+     - ``tests/test_sndr.py`` (``python3 -m unittest discover -s tests -p
+       'test_*.py'``): noise placed in bins 5 to 9 around the tone is
+       counted, and a sine plus white noise of known power reads within
+       0.2 dB of the hand calculation. The bench that runs the post-script
+       comes with ``unbuilt:cell:sdm``.
    * - DR-5
      - .noise through a fully-on 5 V switch is NaN or 14 to 80 % of kT/C.
      - medium
@@ -77,8 +93,15 @@ First review
    * - DR-8
      - ngspice reads res_xhigh_po flat over temperature.
      - high
-     - An own check with the kit's coefficients applied.
-     - ``unbuilt:check:bias_tc``.
+     - An own check with the kit's coefficients applied. The resistor table
+       it rests on is built.
+     - ``doc/resistor_tc.md`` (``tclsh tables/resistors.tcl
+       doc/resistor_tc.md build/tables``, regenerated and compared in CI):
+       res_xhigh_po, 1 x 20 um, reads 42.391, 42.396 and 42.368 kohm at
+       -40, 27 and 125 C in ngspice, where its model card gives 1.177 and
+       0.784 of the 27 C value; res_high_po follows its card. The tests are
+       in ``tests/resistors.test``. The check itself is
+       ``unbuilt:check:bias_tc``.
    * - DR-9
      - An ideal-mirror beta multiplier spreads 4.2 to 1 over the grid.
      - high
@@ -197,6 +220,42 @@ the shortest run or calculation that shows it.
        Noise at -48.5 dBc plus such a tone at -51 dBc is a true 46.6 dB that
        reads 48.2 dB.
      - medium
-     - Not built. The FFT post-script sums bins 0 to 16 after the DC fit, and
-       its tests place an error tone at bin 1.
-     - ``unbuilt:cell:sdm:fft_bins``.
+     - The FFT post-script ``benches/sndr.py`` sums bins 0 to 15 whole and
+       bin 16 at a weight of 0.62 after the fit of DC and tone.
+     - test_sndr.ErrorTones in ``tests/test_sndr.py``: the failing case
+       (noise at -48.5 dBc, a bin-1 tone at -51 dBc, 46.56 dB averaged over
+       the tone's phase) reads 46.32 dB in cosine phase and 46.80 dB in sine
+       phase, where a sum from bin 2 reads 48.3 dB. The post-script is not
+       yet run by a modulator bench, so ``unbuilt:cell:sdm:fft_bins``
+       stays.
+
+Third review
+------------
+
+The third review read the changed plan after the OTA landed. Its cases are
+entered here as the parts that carry them are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 31 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-5
+     - Bin 16 spans 96.9 to 103.1 kHz, where first-order shaped noise rises
+       as f squared, so counting it whole reads 0.2 to 0.4 dB more noise
+       than the 0 to 100 kHz band holds.
+     - medium
+     - Bin 16 is counted at a weight of 0.62, calibrated on shaped noise of
+       known band power. The fit of DC and tone weights the record's first
+       and last 20 samples with a raised cosine; an unweighted fit lets the
+       loop's large out-of-band noise leak into the fitted tone, and with it
+       half weight on bin 16 read +0.36 dB, past the 0.2 dB limit.
+     - test_sndr.ShapedNoise in ``tests/test_sndr.py``: 4000 records read
+       +0.017 dB with the weight and +0.32 dB with bin 16 whole. The
+       calibration over 200000 records (``python3
+       benches/ideal_loop_study.py``) leaves +0.001 dB; see
+       ``doc/thesis_numbers.md``.

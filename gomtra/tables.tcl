@@ -72,7 +72,7 @@ proc gomtra::load_tables {device args} {
     if {${-width} ne ""} {
         append pattern _w[tag ${-width}]
     }
-    set paths [glob -nocomplain -directory ${-dir} $pattern.tbl.gz $pattern.tbl]
+    set paths [glob -nocomplain -directory ${-dir} $pattern.tbl.xz $pattern.tbl]
     if {${-width} eq ""} {
         set paths [lsearch -all -inline -not -regexp $paths {_w\d+\.tbl}]
     }
@@ -89,12 +89,9 @@ proc gomtra::load_tables {device args} {
 }
 
 proc gomtra::read_table {path} {
-    if {[string match *.gz $path]} {
-        set channel [open $path rb]
-        set data [read $channel]
-        close $channel
-        if {[catch {zlib gunzip $data} text]} {
-            fail "table $path is truncated or corrupt: $text"
+    if {[string match *.xz $path]} {
+        if {[catch {exec xz -dc $path} text]} {
+            fail "table $path is truncated or corrupt: [lindex [split $text \n] 0]"
         }
     } else {
         set channel [open $path]
@@ -288,9 +285,30 @@ proc gomtra::across_columns {grid body drain gate_of {wanted {}}} {
         set wanted $quantities
     }
     set drains [dict get $grid drains]
-    set used [neighbours $drains $drain]
+    set exact [lsearch -exact -real $drains $drain]
+    if {$exact >= 0} {
+        set used [list $exact]
+    } else {
+        set used [neighbours $drains $drain]
+    }
+
+    # Near the ends of the gm/ID range an outer column may not reach the
+    # target; the two columns around VDS must.
+    set upper [lsearch -sorted -real -bisect $drains $drain]
+    set kept {}
+    set gates {}
+    foreach j $used {
+        if {[catch {{*}$gate_of $grid $body $j} gate]} {
+            if {$exact >= 0 || $j == $upper || $j == $upper + 1} {
+                return -code error -errorcode {GOMTRA TABLE} $gate
+            }
+            continue
+        }
+        lappend kept $j
+        lappend gates $gate
+    }
+    set used $kept
     set xs [lmap j $used {lindex $drains $j}]
-    set gates [lmap j $used {{*}$gate_of $grid $body $j}]
     set points [lmap j $used gate $gates {in_column $grid $body $j $gate $wanted}]
     set values [dict create VGS [cubic $xs $gates $drain]]
     foreach quantity $wanted {
@@ -320,10 +338,10 @@ proc gomtra::gate_at_ratio {target where grid body column} {
     set drain [lindex [dict get $grid drains] $column]
     set body_value [lindex [dict get $grid bodies] $body]
     if {$target > [lindex $ratios $peak]} {
-        fail "look_up: GM_ID $target is above the table's largest, [lindex $ratios $peak], $where at VDS $drain, VSB $body_value"
+        fail "look_up: GM_ID $target is above the table's largest, [format %g [lindex $ratios $peak]], $where at VDS [format %g $drain], VSB [format %g $body_value]"
     }
     if {$target < [lindex $ratios end]} {
-        fail "look_up: GM_ID $target is below the table's smallest, [lindex $ratios end] at VGS [lindex $gates end], $where at VDS $drain, VSB $body_value"
+        fail "look_up: GM_ID $target is below the table's smallest, [format %g [lindex $ratios end]] at VGS [format %g [lindex $gates end]], $where at VDS [format %g $drain], VSB [format %g $body_value]"
     }
     for {set i $peak} {$i < [llength $ratios] - 1} {incr i} {
         if {[lindex $ratios $i+1] <= $target} {
@@ -423,10 +441,10 @@ proc gomtra::look_up {handle name args} {
     set bodies [dict get $grid bodies]
     set gates [dict get $grid gates]
     if {$drain < [lindex $drains 0] || $drain > [lindex $drains end]} {
-        fail "look_up: VDS $drain is outside the table's [lindex $drains 0] to [lindex $drains end] V $where"
+        fail "look_up: VDS $drain is outside the table's [format %g [lindex $drains 0]] to [format %g [lindex $drains end]] V $where"
     }
     if {$body < [lindex $bodies 0] || $body > [lindex $bodies end]} {
-        fail "look_up: VSB $body is outside the table's [lindex $bodies 0] to [lindex $bodies end] V $where"
+        fail "look_up: VSB $body is outside the table's [format %g [lindex $bodies 0]] to [format %g [lindex $bodies end]] V $where"
     }
 
     if {[dict exists $inputs VGS]} {
@@ -437,7 +455,7 @@ proc gomtra::look_up {handle name args} {
     set results {}
     foreach value [dict get $inputs $primary] {
         if {$primary eq "VGS" && ($value < [lindex $gates 0] || $value > [lindex $gates end])} {
-            fail "look_up: VGS $value is outside the table's [lindex $gates 0] to [lindex $gates end] V $where"
+            fail "look_up: VGS $value is outside the table's [format %g [lindex $gates 0]] to [format %g [lindex $gates end]] V $where"
         }
         set values [at_bias $grid $primary $value $drain $body $where]
         dict set values VDS $drain

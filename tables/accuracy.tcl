@@ -51,16 +51,22 @@ proc operating_points {device process temp biases folder} {
     if {$status || [regexp -nocase -line {^\s*error.*$} $log line]} {
         error "accuracy: ngspice failed on $folder/op.sp: [expr {$status ? $message : $line}]"
     }
+    parse_points $log [llength $biases] $folder/op.log
+}
+
+# The table's quantities at each bias, from the values the deck prints.
+# A missing or unreadable value fails.
+proc parse_points {log count source} {
     set raw {}
     foreach {- index parameter value} [regexp -all -inline -line \
             {^@m\.x(\d+)\.\S+\[(\w+)\] = (\S+)$} $log] {
         dict set raw $index $parameter $value
     }
     set points {}
-    for {set i 1} {$i <= [llength $biases]} {incr i} {
+    for {set i 1} {$i <= $count} {incr i} {
         foreach parameter $::parameters {
             if {![dict exists $raw $i $parameter] || ![string is double -strict [dict get $raw $i $parameter]]} {
-                error "accuracy: no $parameter for bias $i in $folder/op.log"
+                error "accuracy: no $parameter for bias $i in $source"
             }
         }
         dict with raw $i {

@@ -45,7 +45,7 @@ proc table_name {device corner temp vdd length {width {}}} {
     if {$width ne ""} {
         append name _w[tag $width]
     }
-    return $name.tbl.gz
+    return $name.tbl.xz
 }
 
 proc model_lines {process} {
@@ -146,19 +146,18 @@ proc run_sweep {folder process temps width} {
     }
 }
 
-# Turns one ngspice row file into a compressed table with a header that
-# names the generator, the axes and the columns. The row count must be what
-# ngspice reported for the sweeps behind the table, and a value that ngspice
-# could not compute stops the build.
-proc write_table {rows_path table_path device process temp vdd length width expected} {
-    set text [read_text $rows_path]
+# Writes one table: a header that names the generator, the axes and the
+# columns, then the rows ngspice wrote, compressed by xz. The row count must
+# be what ngspice reported for the sweeps behind the table, and a value that
+# ngspice could not compute stops the build.
+proc write_table {text source table_path device process temp vdd length width expected} {
     set count [llength [split [string trimright $text \n] \n]]
     if {$count != $expected} {
-        error "tables: $rows_path has $count rows, ngspice swept $expected points"
+        error "tables: $source has $count rows, ngspice swept $expected points"
     }
     foreach word {nan NaN inf Inf} {
         if {[string first $word $text] >= 0} {
-            error "tables: $rows_path has a value ngspice could not compute ($word)"
+            error "tables: $source has a value ngspice could not compute ($word)"
         }
     }
     set header [list \
@@ -166,10 +165,9 @@ proc write_table {rows_path table_path device process temp vdd length width expe
         "# kit $::kit device $device corner $process temp $temp vdd $vdd length $length width $width" \
         "# units V, A/um, 1/V, Hz, F/um" \
         "# [join $::columns { }]"]
-    set channel [open $table_path wb]
-    puts -nonewline $channel [zlib gzip "[join $header \n]\n$text" -level 6]
+    set channel [open "|[list xz -0 -T1 -c > $table_path]" w]
+    puts -nonewline $channel "[join $header \n]\n$text"
     close $channel
-    file delete $rows_path
 }
 
 # Points of each dc sweep, in the order the sweep runs them: eight parts at
@@ -184,8 +182,8 @@ proc swept_points {folder temps} {
     foreach temp $temps {
         set parts [lrange $counts 0 7]
         set counts [lrange $counts 8 end]
-        dict set result $temp [lindex $::supplies 0] [tcl::mathop::+ {*}[lrange $parts 0 3]]
-        dict set result $temp [lindex $::supplies 1] [tcl::mathop::+ {*}$parts]
+        dict set result $temp low [tcl::mathop::+ {*}[lrange $parts 0 3]]
+        dict set result $temp high [tcl::mathop::+ {*}[lrange $parts 4 7]]
     }
     return $result
 }
@@ -197,16 +195,22 @@ proc build {process outdir temps width {second 0}} {
     set written 0
     foreach {type device} $::devices {
         foreach temp $temps {
-            foreach vdd $::supplies {
-                foreach length $::lengths {
-                    set rows [file join $folder [format "%s_t%s_v%g_l%s.rows" $type $temp $vdd [tag $length]]]
-                    if {![file exists $rows]} {
-                        error "tables: ngspice wrote no rows for $device at $process, $temp C, $vdd V, L $length"
+            foreach length $::lengths {
+                set text {}
+                set expected 0
+                foreach vdd $::supplies rows {low high} {
+                    set path [file join $folder [format "%s_t%s_%s_l%s.rows" $type $temp $rows [tag $length]]]
+                    if {![file exists $path]} {
+                        error "tables: ngspice wrote no $rows rows for $device at $process, $temp C, L $length"
                     }
+                    append text [read_text $path]
+                    incr expected [expr {[dict get $points $temp $rows] * [llength $::bodies]}]
                     set name [table_name $device $process $temp $vdd $length [expr {$second ? $width : ""}]]
-                    set expected [expr {[dict get $points $temp $vdd] * [llength $::bodies]}]
-                    write_table $rows [file join $outdir $name] $device $process $temp $vdd $length $width $expected
+                    write_table $text $path [file join $outdir $name] $device $process $temp $vdd $length $width $expected
                     incr written
+                }
+                foreach rows {low high} {
+                    file delete [file join $folder [format "%s_t%s_%s_l%s.rows" $type $temp $rows [tag $length]]]
                 }
             }
         }
@@ -218,9 +222,7 @@ proc build {process outdir temps width {second 0}} {
 # points of a small VGS x VDS x VSB grid, in the table's own format
 proc sample {tables outdir device process temp vdd length gates drains bodies} {
     set name [table_name $device $process $temp $vdd $length]
-    set channel [open [file join $tables $name] rb]
-    set text [zlib gunzip [read $channel]]
-    close $channel
+    set text [exec xz -dc [file join $tables $name]]
     set lines [split [string trimright $text \n] \n]
     set kept [list "# device table written by tables/sweep.sp through tables/build.tcl, cut to a few rows by tables/build.tcl sample"]
     lappend kept {*}[lrange $lines 1 3]

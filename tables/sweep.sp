@@ -33,8 +33,9 @@ foreach celsius $temps
   option temp=$celsius
 
   * VGS steps 50 mV up to 2.5 V and 250 mV above, VDS 25 mV up to 1 V and
-  * 250 mV above. Parts 1 to 4 lie inside 3.0 V and serve both tables, so
-  * the two tables are the same sweep where they overlap.
+  * 250 mV above. Parts 1 to 4 lie inside 3.0 V and are written once, as the
+  * low rows; the 5.5 V table is the low rows and the high ones of parts 5
+  * to 8, so the two tables are the same sweep where they overlap.
   foreach part 1 2 3 4 5 6 7 8
     if $part = 1
       dc Vgs 0 2.5 0.05 Vds 0.025 1.0 0.025
@@ -61,32 +62,30 @@ foreach celsius $temps
       dc Vgs 2.75 5.5 0.25 Vds 3.25 5.5 0.25
     end
     if $part <= 4
-      set supplies = ( 3 5.5 )
+      set rows = low
     else
-      set supplies = ( 5.5 )
+      set rows = high
     end
 
-    foreach vdd $supplies
-      foreach type n p
-        foreach l $lengths
-          foreach b $bodies
-            set m = @m.x{$type}{$l}b{$b}.msky130_fd_pr__{$type}fet_g5v0d10v5
+    foreach type n p
+      foreach l $lengths
+        foreach b $bodies
+          set m = @m.x{$type}{$l}b{$b}.msky130_fd_pr__{$type}fet_g5v0d10v5
 
-            * Overlap capacitances are reported apart from the intrinsic
-            * ones, and the intrinsic cgs, cgd and cbd are negative.
-            wrdata {$type}_t{$celsius}_v{$vdd}_l{$l}.rows v(dn) 0*v(dn)+$b/1000
-+             abs({$m}[id])/$width
-+             {$m}[gm]/abs({$m}[id])
-+             {$m}[gds]/abs({$m}[id])
-+             {$m}[gmbs]/abs({$m}[id])
-+             {$m}[gm]/(2*pi*({$m}[cgg]+{$m}[cgso]+{$m}[cgdo]+{$m}[cgbo]))
-+             abs({$m}[vdsat])
-+             abs({$m}[vth])
-+             ({$m}[cgg]+{$m}[cgso]+{$m}[cgdo]+{$m}[cgbo])/$width
-+             ({$m}[cgso]-{$m}[cgs])/$width
-+             ({$m}[cgdo]-{$m}[cgd])/$width
-+             ({$m}[capbd]-{$m}[cbd])/$width
-          end
+          * Overlap capacitances are reported apart from the intrinsic
+          * ones, and the intrinsic cgs, cgd and cbd are negative.
+          wrdata {$type}_t{$celsius}_{$rows}_l{$l}.rows v(dn) 0*v(dn)+$b/1000
++           abs({$m}[id])/$width
++           {$m}[gm]/abs({$m}[id])
++           {$m}[gds]/abs({$m}[id])
++           {$m}[gmbs]/abs({$m}[id])
++           {$m}[gm]/(2*pi*({$m}[cgg]+{$m}[cgso]+{$m}[cgdo]+{$m}[cgbo]))
++           abs({$m}[vdsat])
++           abs({$m}[vth])
++           ({$m}[cgg]+{$m}[cgso]+{$m}[cgdo]+{$m}[cgbo])/$width
++           ({$m}[cgso]-{$m}[cgs])/$width
++           ({$m}[cgdo]-{$m}[cgd])/$width
++           ({$m}[capbd]-{$m}[cbd])/$width
         end
       end
     end

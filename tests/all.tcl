@@ -3,7 +3,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-configure -testdir $here -singleproc 1 -verbose e {*}$argv
+configure -testdir $here -singleproc 0 -verbose e {*}$argv
 
 set failed 0
 proc tcltest::cleanupTestsHook {} {

@@ -9,14 +9,21 @@ are described in `doc/`; the specification is `signoff/sdm.limits.toml`.
 
 On a fresh machine, from the repository root:
 
-    make          # netlists from the sizes, layouts, benches at the typical corner
-    make check    # what CI runs: unit tests, then signoff run signoff/sdm.toml
+    make          # device tables, netlists, layouts, benches at the typical corner
+    make check    # what CI runs: tables, unit tests, then signoff run signoff/sdm.toml
+
+`make tables` alone builds the device tables under `build/tables` (about
+three core-minutes, one ngspice worker per process corner; `JOBS=N` sets the
+number of workers). `make accuracy` compares the table reader with direct
+ngspice operating points, and `make study` reruns the ideal-loop study behind
+`doc/thesis_numbers.md`.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| tclsh 8.6 with tcltest | netlist generators and unit tests |
+| tclsh 8.6 with tcltest | Gomtra, netlist generators and unit tests |
+| python3 with numpy | SNDR measurement, ideal-loop study and their tests |
 | ngspice 45 | benches |
 | Magic 8.3 | layout generators, extraction |
 | netgen, KLayout | LVS and DRC, run by signoff |
@@ -32,6 +39,8 @@ and fault that is not built or not met yet.
 
 | Folder | Contents |
 |---|---|
+| gomtra/ | the Tcl package: device-table reader and look_up |
+| tables/ | ngspice sweeps of the devices and resistors, and their checks |
 | design/ | sizes and operating targets, one Tcl dict per block |
 | cells/ | generated SPICE subcircuits and their generators |
 | layout/ | Magic Tcl layout generators |

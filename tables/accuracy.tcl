@@ -111,6 +111,17 @@ proc errors {handle bias point} {
     return $result
 }
 
+# The larger in magnitude of each quantity's error so far and the new one
+proc keep_largest {worst region errors} {
+    dict for {quantity error} $errors {
+        if {![dict exists $worst $region $quantity]
+                || abs($error) > abs([dict get $worst $region $quantity])} {
+            dict set worst $region $quantity $error
+        }
+    }
+    return $worst
+}
+
 # Random biases off the grid: VGS from 0.6 to 2.0 V, VDS from 0.1 V to the
 # supply, VSB from 0 to 1 V, at the table lengths
 proc random_biases {count vdd seed} {
@@ -168,12 +179,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
                 set region "saturation"
             }
             set error_set [errors $handle $bias $point]
-            dict for {quantity error} $error_set {
-                if {![dict exists $worst $region $quantity]
-                        || abs($error) > abs([dict get $worst $region $quantity])} {
-                    dict set worst $region $quantity $error
-                }
-            }
+            set worst [keep_largest $worst $region $error_set]
             dict incr tally $region
             if {[dict exists $error_set VGS_AT_GM_ID]} {
                 dict incr lookups $region

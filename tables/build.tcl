@@ -4,6 +4,7 @@
 #   tclsh tables/build.tcl widths OUTDIR     tt, 27 C, at the second width
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
 
 # axes that the sweep walks; VGS and VDS steps are in tables/sweep.sp
 set kit sky130A
@@ -16,16 +17,6 @@ set width 5
 set second_width 1
 set devices {n nfet_g5v0d10v5 p pfet_g5v0d10v5}
 set columns {VGS VDS VSB ID_W GM_ID GDS_ID GMB_ID FT VDSAT VTH CGG_W CGS_W CGD_W CDB_W}
-
-# ngspice start-up as sign-off sets it for sky130: ngbehavior=hsa moves
-# the 5 V devices' currents by a few tenths of a per cent, gds by more
-set spice_init {
-    set num_threads=1
-    set ng_nomodcheck
-    set norefvalue
-    set numdgt=10
-    set ngbehavior=hsa
-}
 
 # A finger inside a folded unit shares its source and drain with the next
 # finger, so each side gets half of a 0.29 um contacted diffusion, as Magic
@@ -98,24 +89,6 @@ proc corner_deck {process temps width} {
         "set width = $width" \
         ".endc"
     return "[join $lines \n]\n"
-}
-
-proc spice_init {} {
-    set lines [lmap line [split [string trim $::spice_init] \n] {string trim $line}]
-    return "[join $lines \n]\n"
-}
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # Runs ngspice on the sweep in a folder of its own. An error line, a

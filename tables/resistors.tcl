@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # res_xhigh_po and res_high_po against temperature, ngspice beside the model card
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 set devices {
     xhigh sky130_fd_pr__res_xhigh_po
     high sky130_fd_pr__res_high_po
@@ -19,31 +21,10 @@ set deck_parameters {
     process_mc_factor 1
     mismatch_factor 1
 }
-set spice_init {
-    set num_threads=1
-    set ng_nomodcheck
-    set norefvalue
-    set numdgt=10
-    set ngbehavior=hsa
-}
-
 # res_high_po keeps its coefficient in ngspice, so a smaller move from the
 # coldest to the hottest run means the temperature never reached the models
 set witness high
 set smallest_witness_move 0.01
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 proc kit_folder {} {
     if {![info exists ::env(PDK_ROOT)]} {
@@ -346,8 +327,7 @@ proc run_ngspice {folder deck} {
         error "ngspice is not on PATH"
     }
     file mkdir $folder
-    write_text [file join $folder .spiceinit] \
-        "[join [lmap line [split [string trim $::spice_init] \n] {string trim $line}] \n]\n"
+    write_text [file join $folder .spiceinit] [spice_init]
     write_text [file join $folder run.sp] $deck
 
     set here [pwd]

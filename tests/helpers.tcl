@@ -24,18 +24,9 @@ proc run_deck {deck} {
     list $figures $errors
 }
 
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $root tables common.tcl]
+interp alias {} read_file {} read_text
+interp alias {} write_file {} write_text
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}

@@ -229,6 +229,23 @@ test build-sweep-count {a log with fewer sweeps than the temperatures need fails
     swept_points $folder {27}
 } -returnCodes error -match glob -result "tables: */sweep.log reports 7 sweeps, expected 8"
 
+test build-rows-long {a row file one row over the sweep fails} -body {
+    set text [read_file [file join $cases nfet_g5v0d10v5_ss_t125_v3_l1000.tbl]]
+    set rows [lrange [split [string trim $text] \n] 4 end]
+    write_table [join [list {*}$rows [lindex $rows end]] \n]\n long.rows \
+        [file join $root build tests tables long.tbl.xz] nfet_g5v0d10v5 ss 125 3 1 5 220
+} -returnCodes error -result "tables: long.rows has 221 rows, ngspice swept 220 points"
+
+test accuracy-largest-first {the larger error is kept when it comes first} -body {
+    set worst [keep_largest {} saturation {ID_W -0.03 GM_ID 0.01}]
+    keep_largest $worst saturation {ID_W 0.02 GM_ID -0.02}
+} -result {saturation {ID_W -0.03 GM_ID -0.02}}
+
+test accuracy-largest-second {the larger error is kept when it comes second} -body {
+    set worst [keep_largest {} saturation {ID_W 0.02 GM_ID -0.02}]
+    keep_largest $worst saturation {ID_W -0.03 GM_ID 0.01}
+} -result {saturation {ID_W -0.03 GM_ID -0.02}}
+
 test accuracy-parse-missing {an operating-point log without a value fails} -body {
     parse_points [read_file [file join $cases accuracy_missing.out]] 1 accuracy_missing.out
 } -returnCodes error -result "accuracy: no gmbs for bias 1 in accuracy_missing.out"

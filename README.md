@@ -12,9 +12,9 @@ On a fresh machine, from the repository root:
     make          # device tables, netlists, layouts, benches at the typical corner
     make check    # what CI runs: tables, unit tests, then signoff run signoff/sdm.toml
 
-`make tables` alone builds the device tables under `build/tables` (about
-three core-minutes, one ngspice worker per process corner; `JOBS=N` sets the
-number of workers). `make accuracy` compares the table reader with direct
+`make tables` alone builds the device tables under `build/tables`, one
+ngspice worker per process corner (`JOBS=N` sets the number of workers);
+`doc/device_tables.md` gives what they hold and what they cost. `make accuracy` compares the table reader with direct
 ngspice operating points, and `make study` reruns the ideal-loop study behind
 `doc/thesis_numbers.md`.
 

@@ -129,7 +129,7 @@ get 320 uA. The arithmetic holds, but neither the window nor the swing is ours.
 Our phase is 39.06 ns long. Two non-overlap gaps of at least 2 ns and the 1 ns
 early-phase delay leave about 34 ns for charge transfer. The integrator's
 largest step at -3 dBFS is (Cs/Ci)(0.707 VDD + VDD) = 0.341 VDD differential
-with Cs/Ci = 0.2. With these numbers, worked by hand, the thesis's rule asks
+with Cs/Ci = 0.2. With these numbers the thesis's rule asks
 the following.
 
 | | Thesis | Ours at 3.0 V | Ours at 5.5 V |

@@ -115,7 +115,6 @@ proc gomtra::sheet {handle length} {
     set text [read_table $path]
     set lines [split [string trimright $text \n] \n]
 
-    set header {}
     set expected [format "kit %s device %s corner %s temp %s vdd %s length %s" \
         [dict get $handle kit] [dict get $handle device] [dict get $handle corner] \
         [format %g [dict get $handle temp]] [format %g [dict get $handle vdd]] [format %g $length]]
@@ -127,6 +126,8 @@ proc gomtra::sheet {handle length} {
     set described [lindex $lines 1]
     if {![regexp {^# kit (\S+) device (\S+) corner (\S+) temp (\S+) vdd (\S+) length (\S+)} \
             $described -> kit device corner temp vdd file_length]
+        || ![string is double -strict $temp] || ![string is double -strict $vdd]
+        || ![string is double -strict $file_length]
         || [format "kit %s device %s corner %s temp %g vdd %g length %g" \
             $kit $device $corner $temp $vdd $file_length] ne $expected} {
         fail "table $path: header '[string range $described 2 end]' does not match $expected"

@@ -24,7 +24,7 @@ tables:
 
 table-runs: $(TABLES)
 
-$(TABLE_DIR)/%.done: tables/sweep.sp tables/build.tcl
+$(TABLE_DIR)/%.done: tables/sweep.sp tables/build.tcl tables/common.tcl
 	tclsh tables/build.tcl $* $(TABLE_DIR)
 	touch $@
 

@@ -298,7 +298,7 @@ proc built_table {name} {
     if {![file exists $path]} {
         error "$path is missing (make tables)"
     }
-    exec xz -dc $path
+    gomtra::read_table $path
 }
 
 test built-complete {every table of every device, corner, temperature, supply and length} -body {

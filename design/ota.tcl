@@ -1,22 +1,42 @@
-# Telescopic cascode OTA, sized by hand from the budgets (doc/ota_hand_calc.md)
+# Telescopic cascode OTA of the integrator: requirements and choices that
+# Gomtra sizes from (tclsh gomtra/gomtra.tcl size design/ota.tcl)
 
-# devices: width and length of one unit in um, m units in parallel
-set sizes {
-    pair   {type n w 15 l 1 m 4}
-    ncas   {type n w 10 l 1 m 4}
-    pcas   {type p w 30 l 1 m 4}
-    load   {type p w 30 l 1 m 4}
-    tail   {type n w 18 l 2 m 6}
-    mirror {type n w 18 l 2 m 1}
-}
+set block ota
+set topology telescopic
+set kit sky130A
+set devices {n nfet_g5v0d10v5 p pfet_g5v0d10v5}
 
-# operating targets that the bias must give: currents in A, node voltages in V
-set targets {
-    ibias  25e-6
-    itail  150e-6
-    vtail  0.45
-    vpair  0.85
-    vload  0.42
-    vcmo_3v0 1.75
-    vcmo_slope 0.5
-}
+# rows and the margins we size to
+set gain {min_db 60 margin_db 6}
+set settle {max_ns 30 margin 0.2 step 1.0 error 1e-3 tail_floor 0.9}
+
+# the step bench's drive: its edge and the switch resistance in each branch
+set drive {edge_ns 0.5 switch_ohm 2000}
+
+# integrator capacitors per side in F, at the nominal corner; cl is the
+# CMFB capacitors, the comparator input and wiring
+set capacitors {ci 1.25e-12 cs 0.25e-12 cd 0.25e-12 cl 0.25e-12}
+
+# largest differential output swing as a share of VDD, and the output
+# common-mode reference
+set swing 0.341
+set vcmo {at_3v0 1.75 slope 0.5}
+
+# least VDS - Vdsat in V: balanced outputs for tail, pair and loads, the
+# swing's extremes for the cascodes
+set margins {tail 0.2 pair 0.2 load 0.2 ncas 0.1 pcas 0.1}
+
+# the bias generator's current into the mirror diode, and the largest
+# step of the tail current that one tail unit may make, as a share of it
+set ibias 25e-6
+set tail_resolution 0.05
+
+# lengths allowed in um; the mirror takes the tail's
+set lengths {pair {1 2} ncas {0.5 0.8 1 2} pcas {0.5 0.8 1 2} load {1 2} tail {2 4}}
+
+# what the layout draws: units of two 5 um fingers, the pair in groups of
+# four units for its common centroid, at most 64 units per device
+set layout {finger 5 fingers 2 pair_group 4 most 64}
+
+# requirements that stand unmet, each with its reason in signoff/pending
+set known_misses {}

@@ -1,4 +1,6 @@
 package ifneeded gomtra 0.1 [list apply {{dir} {
-    source [file join $dir tables.tcl]
+    foreach file {tables.tcl capacitors.tcl grid.tcl ota.tcl} {
+        source [file join $dir $file]
+    }
     package provide gomtra 0.1
 }} $dir]

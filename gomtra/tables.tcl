@@ -409,8 +409,39 @@ proc gomtra::output {values name where} {
 
 proc gomtra::look_up {handle name args} {
     set where "for [dict get $handle device] at [dict get $handle corner], [dict get $handle temp] C, [dict get $handle vdd] V"
+    set results [lmap values [operating_points $handle {*}$args] {
+        output $values $name "$where, L [dict get $values L]"
+    }]
+    if {[llength $results] == 1} {
+        return [lindex $results 0]
+    }
+    return $results
+}
+
+# Every quantity at one bias, as a dict with the inputs L, VGS, VDS and VSB
+proc gomtra::operating_point {handle args} {
+    set points [operating_points $handle {*}$args]
+    if {[llength $points] != 1} {
+        fail "operating_point: give one bias, not [llength $points]"
+    }
+    lindex $points 0
+}
+
+# ID/W alone at a VGS, for the searches that solve for a current
+proc gomtra::current_density {handle length gate drain body} {
+    set values [lindex [operating_points $handle -only ID_W L $length VGS $gate VDS $drain VSB $body] 0]
+    dict get $values ID_W
+}
+
+proc gomtra::operating_points {handle args} {
+    set where "for [dict get $handle device] at [dict get $handle corner], [dict get $handle temp] C, [dict get $handle vdd] V"
     set lengths [dict keys [dict get $handle lengths]]
     set inputs [dict create L [lindex $lengths 0] VDS [expr {[dict get $handle vdd] / 2.0}] VSB 0]
+    set wanted {}
+    if {[lindex $args 0] eq "-only"} {
+        set wanted [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
     if {[llength $args] % 2} {
         fail "look_up: inputs come in name and value pairs, not '$args'"
     }
@@ -458,13 +489,15 @@ proc gomtra::look_up {handle name args} {
         if {$primary eq "VGS" && ($value < [lindex $gates 0] || $value > [lindex $gates end])} {
             fail "look_up: VGS $value is outside the table's [format %g [lindex $gates 0]] to [format %g [lindex $gates end]] V $where"
         }
-        set values [at_bias $grid $primary $value $drain $body $where]
+        if {$primary eq "VGS"} {
+            set values [at_bias $grid $primary $value $drain $body $where $wanted]
+        } else {
+            set values [at_bias $grid $primary $value $drain $body $where]
+        }
         dict set values VDS $drain
         dict set values VSB $body
-        lappend results [output $values $name $where]
-    }
-    if {[llength $results] == 1} {
-        return [lindex $results 0]
+        dict set values L $length
+        lappend results $values
     }
     return $results
 }
@@ -474,8 +507,11 @@ proc gomtra::look_up {handle name args} {
 # gm/ID, and each quantity is interpolated across the four sheets. At a
 # fixed VGS the current in weak inversion moves with the threshold, which
 # is not linear in VSB.
-proc gomtra::at_bias {grid primary value drain body where} {
+proc gomtra::at_bias {grid primary value drain body where {wanted {}}} {
     variable quantities
+    if {$wanted eq ""} {
+        set wanted $quantities
+    }
     set bodies [dict get $grid bodies]
     set gates [dict get $grid gates]
     set exact [lsearch -exact -real $bodies $body]
@@ -503,7 +539,7 @@ proc gomtra::at_bias {grid primary value drain body where} {
         set bodies $used
     } else {
         if {$exact >= 0} {
-            set values [across_columns $grid $exact $drain [list fixed_gate $value]]
+            set values [across_columns $grid $exact $drain [list fixed_gate $value] $wanted]
             dict set values VGS $value
             return $values
         }
@@ -513,11 +549,11 @@ proc gomtra::at_bias {grid primary value drain body where} {
         set threshold [across_bodies VTH $bodies $thresholds $body]
         set sheets [lmap k $all own $thresholds {
             set shifted [expr {min(max($value - $threshold + $own, [lindex $gates 0]), [lindex $gates end])}]
-            across_columns $grid $k $drain [list fixed_gate $shifted]
+            across_columns $grid $k $drain [list fixed_gate $shifted] $wanted
         }]
     }
     set values {}
-    foreach quantity [list {*}$quantities VGS] {
+    foreach quantity [list {*}$wanted VGS] {
         dict set values $quantity [across_bodies $quantity $bodies \
             [lmap sheet $sheets {dict get $sheet $quantity}] $body]
     }

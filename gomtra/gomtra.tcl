@@ -1,0 +1,83 @@
+#!/usr/bin/env tclsh
+# Gomtra's command line:
+#   tclsh gomtra/gomtra.tcl size design/ota.tcl ?-out cells? ?-tables build/tables?
+#       ?-points {NAME ...}? ?-pending signoff/pending?
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require gomtra
+source [file join $root gomtra sizer.tcl]
+
+proc usage {} {
+    puts stderr "usage: tclsh gomtra/gomtra.tcl size INPUT ?-out DIR? ?-tables DIR? ?-points {NAME ...}? ?-pending FILE?"
+    exit 2
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc size_command {arguments} {
+    global root
+    if {![llength $arguments] || [llength $arguments] % 2 == 0} {
+        usage
+    }
+    set options [dict create -out [file join $root cells] -tables [file join $root build tables] \
+        -points {} -pending [file join $root signoff pending]]
+    set input_path [lindex $arguments 0]
+    foreach {name value} [lrange $arguments 1 end] {
+        if {![dict exists $options $name]} {
+            puts stderr "gomtra: unknown option '$name'"
+            usage
+        }
+        dict set options $name $value
+    }
+
+    set started [clock milliseconds]
+    set input [gomtra::sizer::read_input $input_path]
+    set points [gomtra::grid]
+    if {[dict get $options -points] ne ""} {
+        set points [lmap name [dict get $options -points] {
+            gomtra::sizer::find_point $points $name
+        }]
+    }
+    lassign [gomtra::sizer::size $input [dict get $options -tables] $points] design results misses
+
+    # Paths in the first lines are the project's, wherever the run writes
+    set shown [string map [list $root/ {}] [file normalize $input_path]]
+    set generator "gomtra/gomtra.tcl from $shown"
+    set block [dict get $input block]
+    set out [dict get $options -out]
+    file mkdir $out
+    write_file [file join $out ${block}_sizes.tcl] [gomtra::sizer::sizes_text $design $input $generator]
+    write_file [file join $out ${block}_predictions.csv] \
+        [gomtra::sizer::predictions_text $results $misses $generator]
+    gomtra::sizer::report $design $results $misses stdout
+    puts "gomtra: sized $block at [llength $points] grid points in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+
+    set left [gomtra::sizer::unexplained $input $misses [dict get $options -pending]]
+    foreach line $left {
+        puts stderr "gomtra: $line"
+    }
+    expr {[llength $left] ? 1 : 0}
+}
+
+if {[lindex $argv 0] ne "size"} {
+    usage
+}
+if {[catch {size_command [lrange $argv 1 end]} status options]} {
+    if {[lindex [dict get $options -errorcode] 0] eq "GOMTRA"} {
+        # every line names the sizing input
+        set input [lindex $argv 1]
+        if {![string match "$input:*" $status]} {
+            set status "$input: $status"
+        }
+        puts stderr "gomtra: [lindex [split $status \n] 0]"
+        exit 2
+    }
+    puts stderr [dict get $options -errorinfo]
+    exit 3
+}
+exit $status

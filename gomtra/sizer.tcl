@@ -1,0 +1,715 @@
+# Sizing of the telescopic OTA against the worst point of the grid
+#
+# The sizer chooses lengths, unit counts, the tail current and the node
+# targets that the replicas hold (vtail, vpair, vload), in this order: unit
+# counts from the VDS budget at every grid point, the tail current and pair
+# from settling at the bias generator's floor where it is slowest, and
+# longer devices where gain is lowest. It repeats until no choice moves.
+
+namespace eval gomtra::sizer {
+    variable required {block topology kit devices gain settle drive capacitors swing
+        vcmo margins ibias tail_resolution lengths layout known_misses}
+    variable roles {pair ncas pcas load tail mirror}
+    variable figure_order {gain gain_db ugf_mhz pm_deg settle_ns settle_floor_ns
+        tail_margin pair_margin ncas_margin pcas_margin load_margin
+        ncas_swing_margin pcas_swing_margin least_margin cascode_margin
+        vcmi vb1 vb2 vcmo tail_v itail}
+    # printed choices: name -> {text point}
+    variable bound {}
+}
+
+proc gomtra::sizer::fail {message} {
+    return -code error -errorcode {GOMTRA INPUT} $message
+}
+
+# The sizing input is a Tcl script of set commands, read in a safe
+# interpreter so that it can't run anything else
+proc gomtra::sizer::read_input {path} {
+    variable required
+    if {![file readable $path]} {
+        fail "$path: no such sizing input"
+    }
+    set reader [interp create -safe]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {$reader eval $text} message]} {
+        interp delete $reader
+        fail "$path: [lindex [split $message \n] 0]"
+    }
+    set input {}
+    foreach name $required {
+        if {![$reader eval [list info exists $name]]} {
+            interp delete $reader
+            fail "$path: the sizing input sets no '$name'"
+        }
+        dict set input $name [$reader eval [list set $name]]
+    }
+    interp delete $reader
+    check_input $path $input
+    return $input
+}
+
+proc gomtra::sizer::need {path input keys} {
+    foreach key $keys {
+        set parts [split $key .]
+        if {![dict exists $input {*}$parts]} {
+            fail "$path: the sizing input has no [join $parts { }]"
+        }
+        set value [dict get $input {*}$parts]
+        if {![string is double -strict $value] || $value < 0} {
+            fail "$path: [join $parts { }] must be a number not below zero, not '$value'"
+        }
+    }
+}
+
+proc gomtra::sizer::check_input {path input} {
+    variable roles
+    if {[dict get $input kit] ni $gomtra::kits} {
+        fail "$path: kit '[dict get $input kit]' is not one the tables are built for ([join $gomtra::kits {, }])"
+    }
+    if {[dict get $input topology] ne "telescopic"} {
+        fail "$path: topology '[dict get $input topology]' is not one the sizer knows (telescopic)"
+    }
+    if {[catch {dict size [dict get $input devices]}] || ![dict exists $input devices n] \
+            || ![dict exists $input devices p]} {
+        fail "$path: devices must name an n and a p device"
+    }
+    need $path $input {gain.min_db gain.margin_db settle.max_ns settle.margin settle.step
+        settle.error settle.tail_floor drive.edge_ns drive.switch_ohm
+        capacitors.ci capacitors.cs capacitors.cd capacitors.cl swing
+        vcmo.at_3v0 vcmo.slope margins.tail margins.pair margins.load margins.ncas
+        margins.pcas ibias tail_resolution layout.finger layout.fingers layout.pair_group layout.most}
+    foreach name {ci cs cd} {
+        if {[dict get $input capacitors $name] <= 0} {
+            fail "$path: capacitors $name must be above zero"
+        }
+    }
+    foreach role {pair ncas pcas load tail} {
+        if {![dict exists $input lengths $role] || ![llength [dict get $input lengths $role]]} {
+            fail "$path: lengths has none for $role"
+        }
+        foreach length [dict get $input lengths $role] {
+            if {![string is double -strict $length] || $length <= 0} {
+                fail "$path: lengths of $role must be positive numbers, not '$length'"
+            }
+        }
+    }
+    foreach key {fingers pair_group most} {
+        set value [dict get $input layout $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            fail "$path: layout $key must be a positive whole number, not '$value'"
+        }
+    }
+    if {[catch {dict size [dict get $input known_misses]}]} {
+        fail "$path: known_misses must be pairs of a requirement and its reason"
+    }
+    foreach name [dict keys [dict get $input known_misses]] {
+        if {$name ni {gain settle headroom}} {
+            fail "$path: known miss '$name' is not a requirement (gain, settle or headroom)"
+        }
+    }
+}
+
+# the design dict that gomtra::ota::evaluate reads
+proc gomtra::sizer::design {input tables} {
+    set loads {}
+    dict for {name capacitance} [dict get $input capacitors] {
+        dict set loads $name [gomtra::mim_side $capacitance [dict get $input kit]]
+    }
+    set settle [dict get $input settle]
+    dict set settle edge_ns [dict get $input drive edge_ns]
+    dict set settle switch_ohm [dict get $input drive switch_ohm]
+    dict create kit [dict get $input kit] tables $tables devices [dict get $input devices] \
+        loads $loads nominal_caps [dict get $input capacitors] settle $settle \
+        swing [dict get $input swing] vcmo [dict get $input vcmo] sizes {} targets {}
+}
+
+# evaluation with the grid point and figure in every error
+
+proc gomtra::sizer::evaluate {design point} {
+    if {[catch {gomtra::ota::evaluate $design $point} figures options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "GOMTRA"} {
+            fail "at [dict get $point name], [gomtra::ota::stage]: $figures"
+        }
+        return -options $options $figures
+    }
+    dict set figures least_margin [expr {min([dict get $figures tail_margin], \
+        [dict get $figures pair_margin], [dict get $figures load_margin])}]
+    dict set figures cascode_margin [expr {min([dict get $figures ncas_swing_margin], \
+        [dict get $figures pcas_swing_margin])}]
+    return $figures
+}
+
+proc gomtra::sizer::evaluate_all {design points} {
+    set results {}
+    foreach point $points {
+        dict set results [dict get $point name] [evaluate $design $point]
+    }
+    return $results
+}
+
+# The worst point of a figure over results: the least, or the greatest with
+# -greatest. Ties keep the earlier point in grid order.
+proc gomtra::sizer::worst {results figure {sense least}} {
+    set best {}
+    dict for {name figures} $results {
+        set value [dict get $figures $figure]
+        if {$best eq "" || ($sense eq "least" ? $value < $best : $value > $best)} {
+            set best $value
+            set where $name
+        }
+    }
+    list $where $best
+}
+
+proc gomtra::sizer::find_point {points name} {
+    foreach point $points {
+        if {[dict get $point name] eq $name} {
+            return $point
+        }
+    }
+    fail "no grid point '$name'"
+}
+
+proc gomtra::sizer::bind {choice text point} {
+    variable bound
+    dict set bound $choice [list $text $point]
+}
+
+# the sizes and targets being chosen
+
+proc gomtra::sizer::unit {input type length count} {
+    dict create type $type w [dict get $input layout finger] l $length \
+        nf [dict get $input layout fingers] m $count
+}
+
+proc gomtra::sizer::realize {design input state} {
+    dict with state {}
+    set sizes [dict create \
+        pair [unit $input n [dict get $lengths pair] [dict get $counts pair]] \
+        ncas [unit $input n [dict get $lengths ncas] [dict get $counts ncas]] \
+        pcas [unit $input p [dict get $lengths pcas] [dict get $counts pcas]] \
+        load [unit $input p [dict get $lengths load] [dict get $counts load]] \
+        tail [unit $input n [dict get $lengths tail] [dict get $counts tail]] \
+        mirror [unit $input n [dict get $lengths tail] [dict get $counts mirror]]]
+    set ibias [dict get $input ibias]
+    set itail [expr {$ibias * [dict get $counts tail] / double([dict get $counts mirror])}]
+    dict set design sizes $sizes
+    dict set design targets [dict create ibias $ibias itail $itail \
+        vtail [dict get $nodes vtail] vpair [dict get $nodes vpair] vload [dict get $nodes vload]]
+    return $design
+}
+
+# VDS budget. Each device's Vdsat is read alone at its own current density,
+# with the node targets as its VDS and VSB; the targets then split what is
+# left between the devices that share a side of the stack. The NMOS side
+# must fit under the low output, the PMOS side above the high one.
+proc gomtra::sizer::vdsats {design input state points} {
+    dict with state {}
+    set design [realize $design $input $state]
+    set sizes [dict get $design sizes]
+    set itail [dict get $design targets itail]
+    set half [expr {$itail / 2.0}]
+    set ibias [dict get $input ibias]
+    set result {}
+    foreach point $points {
+        set tables [gomtra::ota::tables $design $point]
+        set vdd [dict get $point vdd]
+        foreach {role type current drain body} [list \
+                tail n $ibias diode 0 \
+                pair n $half 0.4 [dict get $nodes vtail] \
+                ncas n $half 0.6 [dict get $nodes vpair] \
+                pcas p $half 0.6 [dict get $nodes vload] \
+                load p $half 0.4 0] {
+            set size [dict get $sizes [expr {$role eq "tail" ? "mirror" : $role}]]
+            set handle [dict get $tables $type]
+            set length [dict get $size l]
+            set density [expr {$current / [gomtra::ota::width $size]}]
+            if {[catch {
+                set gate [gomtra::ota::gate $handle $length $density $drain $body]
+                if {$drain eq "diode"} {
+                    set drain 0.4
+                }
+                gomtra::ota::bias $handle $length $gate $drain $body
+            } values options]} {
+                if {[lindex [dict get $options -errorcode] 0] eq "GOMTRA"} {
+                    fail "at [dict get $point name], the ${role}'s Vdsat in the VDS budget: $values"
+                }
+                return -options $options $values
+            }
+            dict set result [dict get $point name] $role [dict get $values VDSAT]
+        }
+    }
+    return $result
+}
+
+# Node targets from the Vdsats, and the slack of each side at its worst point
+proc gomtra::sizer::targets {input vdsats points} {
+    set margins [dict get $input margins]
+    dict with margins {}
+    set half_swing [expr {[dict get $input swing] / 2.0}]
+    set tail_low 0
+    foreach point $points {
+        set values [dict get $vdsats [dict get $point name]]
+        set tail_low [expr {max($tail_low, [dict get $values tail] + $tail)}]
+    }
+    set vtail [expr {ceil($tail_low / 0.005) * 0.005}]
+    set pair_low 0
+    set pair_high 1e9
+    set load_low 0
+    set load_high 1e9
+    foreach point $points {
+        set values [dict get $vdsats [dict get $point name]]
+        set vdd [dict get $point vdd]
+        set vcmo [expr {[dict get $input vcmo at_3v0] + [dict get $input vcmo slope] * ($vdd - 3.0)}]
+        set low_output [expr {$vcmo - $half_swing * $vdd}]
+        set high_output [expr {$vcmo + $half_swing * $vdd}]
+        set pair_low [expr {max($pair_low, $vtail + [dict get $values pair] + $pair)}]
+        set pair_high [expr {min($pair_high, $low_output - [dict get $values ncas] - $ncas)}]
+        set load_low [expr {max($load_low, [dict get $values load] + $load)}]
+        set load_high [expr {min($load_high, $vdd - $high_output - [dict get $values pcas] - $pcas)}]
+    }
+    # the cascodes' sources sit at vpair and vdd - vload, so their VSB must
+    # stay inside the tables
+    set ceiling [dict get $input body_limit]
+    dict create vtail [expr {min($vtail, $ceiling)}] \
+        vpair [expr {min($ceiling, round(($pair_low + $pair_high) / 2 / 0.005) * 0.005)}] \
+        vload [expr {min($ceiling, round(($load_low + $load_high) / 2 / 0.005) * 0.005)}] \
+        slack_n [expr {$pair_high - $pair_low}] slack_p [expr {$load_high - $load_low}]
+}
+
+# Unit counts that fit the budget: while a side has no slack, the device
+# on it with the largest Vdsat at the binding point gets more units
+proc gomtra::sizer::fit_budget {design input state points} {
+    set most [dict get $input layout most]
+    set group [dict get $input layout pair_group]
+    for {set round 0} {$round < 200} {incr round} {
+        set vdsats [vdsats $design $input $state $points]
+        set nodes [targets $input $vdsats $points]
+        dict set state nodes vtail [dict get $nodes vtail]
+        dict set state nodes vpair [dict get $nodes vpair]
+        dict set state nodes vload [dict get $nodes vload]
+        set short {}
+        if {[dict get $nodes slack_n] < 0} {
+            lappend short n {tail pair ncas}
+        }
+        if {[dict get $nodes slack_p] < 0} {
+            lappend short p {pcas load}
+        }
+        if {![llength $short]} {
+            dict set state slack [list [dict get $nodes slack_n] [dict get $nodes slack_p]]
+            return $state
+        }
+        set grown 0
+        foreach {side candidates} $short {
+            set largest {}
+            foreach role $candidates {
+                set value 0
+                foreach point $points {
+                    set value [expr {max($value, [dict get $vdsats [dict get $point name] $role])}]
+                }
+                set count [dict get $state counts [expr {$role eq "tail" ? "mirror" : $role}]]
+                if {$count >= $most || ($role eq "pair" && $count + $group > $most)} {
+                    continue
+                }
+                if {$largest eq "" || $value > $largest_value} {
+                    set largest $role
+                    set largest_value $value
+                }
+            }
+            if {$largest eq ""} {
+                continue
+            }
+            set grown 1
+            switch $largest {
+                pair {
+                    dict set state counts pair [expr {[dict get $state counts pair] + $group}]
+                }
+                tail {
+                    # the tail keeps its current: it grows with the mirror
+                    set ratio [expr {[dict get $state counts tail] / double([dict get $state counts mirror])}]
+                    dict set state counts mirror [expr {[dict get $state counts mirror] + 1}]
+                    dict set state counts tail [expr {max(1, round($ratio * [dict get $state counts mirror]))}]
+                }
+                default {
+                    set count [dict get $state counts $largest]
+                    dict set state counts $largest [expr {min($most, $count + max(1, $count / 4))}]
+                }
+            }
+        }
+        if {!$grown} {
+            dict set state slack [list [dict get $nodes slack_n] [dict get $nodes slack_p]]
+            return $state
+        }
+    }
+    return $state
+}
+
+# After the full evaluation: a target moves by what its device's margin
+# misses at the worst point, where the neighbour on the same side can give
+# it up
+proc gomtra::sizer::correct_targets {input state results} {
+    set margins [dict get $input margins]
+    set moved 0
+    lassign [worst $results tail_margin] where value
+    set short [expr {[dict get $margins tail] - $value}]
+    if {$short > 0.0005} {
+        dict set state nodes vtail [expr {min([dict get $input body_limit], [dict get $state nodes vtail] + ceil($short / 0.005) * 0.005)}]
+        set moved 1
+    }
+    lassign [worst $results pair_margin] where pair_value
+    lassign [worst $results ncas_swing_margin] where ncas_value
+    set pair_short [expr {[dict get $margins pair] - $pair_value}]
+    set ncas_short [expr {[dict get $margins ncas] - $ncas_value}]
+    if {$pair_short > 0.0005 || $ncas_short > 0.0005} {
+        set shift [expr {($pair_short - $ncas_short) / 2.0}]
+        set shift [expr {round($shift / 0.005) * 0.005}]
+        if {$shift != 0} {
+            dict set state nodes vpair [expr {min([dict get $input body_limit], [dict get $state nodes vpair] + $shift)}]
+            set moved 1
+        }
+    }
+    lassign [worst $results load_margin] where load_value
+    lassign [worst $results pcas_swing_margin] where pcas_value
+    set load_short [expr {[dict get $margins load] - $load_value}]
+    set pcas_short [expr {[dict get $margins pcas] - $pcas_value}]
+    if {$load_short > 0.0005 || $pcas_short > 0.0005} {
+        set shift [expr {($load_short - $pcas_short) / 2.0}]
+        set shift [expr {round($shift / 0.005) * 0.005}]
+        if {$shift != 0} {
+            dict set state nodes vload [expr {min([dict get $input body_limit], [dict get $state nodes vload] + $shift)}]
+            set moved 1
+        }
+    }
+    list $state $moved
+}
+
+# The least tail units that settle in time at a point, for a pair count;
+# empty when even the most units do not
+proc gomtra::sizer::least_tail {design input state point goal} {
+    set most [dict get $input layout most]
+    set mirror [dict get $state counts mirror]
+    set settles [list apply {{design input state point count} {
+        dict set state counts tail $count
+        dict get [gomtra::sizer::evaluate [gomtra::sizer::realize $design $input $state] $point] settle_floor_ns
+    }} $design $input $state $point]
+    set high [expr {$most}]
+    if {[{*}$settles $high] > $goal} {
+        return {}
+    }
+    set low 0
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {$middle < 1 || [{*}$settles $middle] > $goal} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
+}
+
+proc gomtra::sizer::settle_goal {input} {
+    expr {[dict get $input settle max_ns] / (1 + [dict get $input settle margin])}
+}
+
+proc gomtra::sizer::gain_goal {input} {
+    expr {pow(10, ([dict get $input gain min_db] + [dict get $input gain margin_db]) / 20.0)}
+}
+
+# Tail current and pair size at the slowest point: for each pair size, the
+# least tail units; the pair that needs the least current wins, the smaller
+# one on a tie
+proc gomtra::sizer::size_settling {design input state point} {
+    set group [dict get $input layout pair_group]
+    set most [dict get $input layout most]
+    set goal [settle_goal $input]
+    set best {}
+    for {set pair $group} {$pair <= $most} {incr pair $group} {
+        set trial $state
+        dict set trial counts pair $pair
+        set tail [least_tail $design $input $trial $point $goal]
+        if {$tail eq ""} {
+            continue
+        }
+        if {$best eq "" || $tail < [lindex $best 1]} {
+            set best [list $pair $tail]
+        } elseif {$tail > [lindex $best 1] + 1} {
+            # past the best pair, a larger one only loads the summing node
+            break
+        }
+    }
+    if {$best ne ""} {
+        return $best
+    }
+
+    # Nothing meets the goal: the most tail units, and the pair that
+    # settles fastest with them
+    set fastest {}
+    for {set pair $group} {$pair <= $most} {incr pair $group} {
+        set trial $state
+        dict set trial counts pair $pair
+        dict set trial counts tail $most
+        set value [dict get [evaluate [realize $design $input $trial] $point] settle_floor_ns]
+        if {$fastest eq "" || $value < [lindex $fastest 2]} {
+            set fastest [list $pair $most $value]
+        }
+    }
+    lrange $fastest 0 1
+}
+
+proc gomtra::sizer::longer {input role length} {
+    set allowed [lsort -real [dict get $input lengths $role]]
+    set index [lsearch -exact -real $allowed $length]
+    if {$index < 0 || $index + 1 >= [llength $allowed]} {
+        return {}
+    }
+    lindex $allowed $index+1
+}
+
+proc gomtra::sizer::describe {state} {
+    set text {}
+    foreach role {pair ncas pcas load tail mirror} {
+        set length [dict get $state lengths [expr {$role eq "mirror" ? "tail" : $role}]]
+        lappend text "$role [dict get $state counts $role]x L$length"
+    }
+    join $text ", "
+}
+
+# The figures that the requirements read, with the sense of their worst
+proc gomtra::sizer::checks {input} {
+    list \
+        gain gain least [gain_goal $input] gain \
+        settle settle_floor_ns greatest [settle_goal $input] settle \
+        tail tail_margin least [dict get $input margins tail] headroom \
+        pair pair_margin least [dict get $input margins pair] headroom \
+        load load_margin least [dict get $input margins load] headroom \
+        ncas ncas_swing_margin least [dict get $input margins ncas] headroom \
+        pcas pcas_swing_margin least [dict get $input margins pcas] headroom
+}
+
+# The points where each requirement's figure is worst
+proc gomtra::sizer::binding {input results} {
+    set names {}
+    foreach {name figure sense goal requirement} [checks $input] {
+        lappend names [lindex [worst $results $figure $sense] 0]
+    }
+    lsort -unique $names
+}
+
+# One pass of the choices on the active points: the budget, the targets,
+# the tail and pair for settling, and a longer device where gain is short.
+# Returns {state lengthened}.
+proc gomtra::sizer::choose {design input state active} {
+    set group [dict get $input layout pair_group]
+    set state [fit_budget $design $input $state $active]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set results [evaluate_all [realize $design $input $state] $active]
+        lassign [correct_targets $input $state $results] state moved
+        if {!$moved} {
+            break
+        }
+    }
+
+    # enough mirror units that one tail unit moves the current by at most
+    # the resolution asked for
+    set ibias [dict get $input ibias]
+    set itail [dict get [realize $design $input $state] targets itail]
+    set mirror [expr {int(ceil($ibias / ([dict get $input tail_resolution] * $itail) - 1e-9))}]
+    if {$mirror > [dict get $state counts mirror]} {
+        dict set state counts tail [expr {round($itail / $ibias * $mirror)}]
+        dict set state counts mirror $mirror
+    }
+
+    lassign [worst $results settle_floor_ns greatest] slowest
+    set choice [size_settling $design $input $state [find_point $active $slowest]]
+    dict set state counts pair [lindex $choice 0]
+    dict set state counts tail [lindex $choice 1]
+    bind itail "tail [dict get $state counts tail] units on [dict get $state counts mirror] mirror units and pair [dict get $state counts pair] units, from settle_floor_ns" $slowest
+
+    set results [evaluate_all [realize $design $input $state] $active]
+    lassign [worst $results gain] lowest gain
+    if {$gain >= [gain_goal $input]} {
+        return [list $state 0]
+    }
+    set point [find_point $active $lowest]
+    set best {}
+    foreach role {pair ncas pcas load} {
+        set length [longer $input $role [dict get $state lengths $role]]
+        if {$length eq ""} {
+            continue
+        }
+        set trial $state
+        dict set trial lengths $role $length
+        set trial [fit_budget $design $input $trial $active]
+        set value [dict get [evaluate [realize $design $input $trial] $point] gain]
+        if {$best eq "" || $value > [lindex $best 1]} {
+            set best [list $role $value $trial]
+        }
+    }
+    if {$best eq ""} {
+        return [list $state 0]
+    }
+    lassign $best role value state
+    bind length_$role "$role lengthened to [dict get $state lengths $role] um, from gain" $lowest
+    list $state 1
+}
+
+# The whole sizing; returns {design results misses}. The choices are made
+# on the points where some figure was worst, and checked on every point;
+# a point that binds there joins them.
+proc gomtra::sizer::size {input tables points {log stdout}} {
+    variable bound
+    set bound {}
+    set design [design $input $tables]
+    set group [dict get $input layout pair_group]
+
+    # the largest VSB the tables hold
+    set first [lindex $points 0]
+    if {[catch {
+        set handle [dict get [gomtra::ota::tables $design $first] n]
+        lindex [dict get [gomtra::sheet $handle [lindex [dict keys [dict get $handle lengths]] 0]] bodies] end
+    } limit options]} {
+        fail "at [dict get $first name], the device tables: $limit"
+    }
+    dict set input body_limit $limit
+    set lengths {}
+    foreach role {pair ncas pcas load tail} {
+        dict set lengths $role [lindex [lsort -real [dict get $input lengths $role]] 0]
+    }
+    set state [dict create lengths $lengths \
+        counts [dict create pair $group ncas 4 pcas 4 load 4 tail 6 mirror 1] \
+        nodes [dict create vtail 0.45 vpair 0.85 vload 0.45]]
+
+    set results [evaluate_all [realize $design $input $state] $points]
+    set active [lmap name [binding $input $results] {find_point $points $name}]
+    set seen {}
+    for {set round 1} {$round <= 20} {incr round} {
+        lassign [choose $design $input $state $active] state lengthened
+        set key [describe $state]
+        puts $log "gomtra: round $round on [llength $active] points: $key, itail [format %.1f [expr {[dict get [realize $design $input $state] targets itail] * 1e6}]] uA"
+        if {$lengthened} {
+            continue
+        }
+        if {$key ni $seen} {
+            lappend seen $key
+            continue
+        }
+        set results [evaluate_all [realize $design $input $state] $points]
+        set added 0
+        foreach name [binding $input $results] {
+            if {$name ni [lmap point $active {dict get $point name}]} {
+                lappend active [find_point $points $name]
+                set added 1
+            }
+        }
+        if {!$added} {
+            break
+        }
+    }
+
+    set design [realize $design $input $state]
+    set results [evaluate_all $design $points]
+    set misses {}
+    foreach {name figure sense goal requirement} [checks $input] {
+        lassign [worst $results $figure $sense] where value
+        bind $figure "worst $figure [format %.4g $value]" $where
+        if {$sense eq "least" ? $value < $goal - 1e-9 : $value > $goal + 1e-9} {
+            lappend misses [list $requirement $figure $value $where $goal]
+        }
+    }
+    bind vtail "vtail [format %.3f [dict get $state nodes vtail]] V, from tail_margin" \
+        [lindex [worst $results tail_margin] 0]
+    bind vpair "vpair [format %.3f [dict get $state nodes vpair]] V, from pair_margin and ncas_swing_margin" \
+        [lindex [worst $results pair_margin] 0]
+    bind vload "vload [format %.3f [dict get $state nodes vload]] V, from load_margin and pcas_swing_margin" \
+        [lindex [worst $results load_margin] 0]
+    list $design $results $misses
+}
+
+# outputs
+
+proc gomtra::sizer::sizes_text {design input generator} {
+    set lines [list "# generated by $generator" "set sizes \{"]
+    dict for {role size} [dict get $design sizes] {
+        lappend lines [format "    %-6s \{%s\}" $role $size]
+    }
+    lappend lines "\}"
+    set targets [dict get $design targets]
+    lappend lines "set targets \{"
+    foreach key {ibias itail vtail vpair vload} {
+        lappend lines [format "    %-6s %s" $key [format %.6g [dict get $targets $key]]]
+    }
+    lappend lines [format "    %-6s %s" vcmo_3v0 [dict get $input vcmo at_3v0]]
+    lappend lines [format "    %-6s %s" vcmo_slope [dict get $input vcmo slope]]
+    lappend lines "\}"
+    lappend lines "set loads \{[dict get $design loads]\}"
+    return "[join $lines \n]\n"
+}
+
+proc gomtra::sizer::predictions_text {results misses generator} {
+    variable figure_order
+    variable bound
+    set lines [list "# generated by $generator" "point,figure,value"]
+    dict for {name figures} $results {
+        foreach figure $figure_order {
+            lappend lines "$name,$figure,[format %.6g [dict get $figures $figure]]"
+        }
+    }
+    dict for {choice entry} $bound {
+        lassign $entry text point
+        if {[string match worst* $text]} {
+            continue
+        }
+        lappend lines "$point,bound.$choice,1"
+    }
+    foreach miss $misses {
+        lassign $miss requirement figure value where goal
+        lappend lines "$where,miss.$requirement.$figure,[format %.6g $value]"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc gomtra::sizer::report {design results misses log} {
+    variable bound
+    dict for {choice entry} $bound {
+        lassign $entry text point
+        puts $log "gomtra: $text, bound at $point"
+    }
+    foreach miss $misses {
+        lassign $miss requirement figure value where goal
+        puts $log "gomtra: MISS $requirement: $figure [format %.4g $value] at $where, goal [format %.4g $goal]"
+    }
+}
+
+# Requirements missed and not named as known misses whose reason stands in
+# the pending list
+proc gomtra::sizer::unexplained {input misses pending} {
+    set known [dict get $input known_misses]
+    set lines {}
+    if {[file readable $pending]} {
+        set channel [open $pending]
+        set lines [split [read $channel] \n]
+        close $channel
+    }
+    set left {}
+    foreach requirement [lsort -unique [lmap miss $misses {lindex $miss 0}]] {
+        if {![dict exists $known $requirement]} {
+            lappend left "$requirement is missed and the sizing input does not name it as a known miss"
+            continue
+        }
+        set reason [string trim [dict get $known $requirement]]
+        set found 0
+        foreach line $lines {
+            if {[regexp {^\S+\s+(.*)$} $line -> text] && [string trim $text] eq $reason} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            lappend left "$requirement is a known miss, but its reason '$reason' stands in no row of $pending"
+        }
+    }
+    return $left
+}

@@ -1,0 +1,2 @@
+# Test input override: the gain row is left out
+unset gain

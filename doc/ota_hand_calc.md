@@ -179,3 +179,27 @@ of `build/gds/ota.gds` (2630 um2) at all seven corners, each at -40, 27 and
 | ota_gain | 70.6 dB | ff, 125 C, 3.0 V | 60 dB at least |
 | ota_settle | 22.5 ns | ss, capacitors high, 125 C, 3.0 V | 30 ns at most |
 | ota_swing_gain | 63.8 dB | ff, 125 C, 3.0 V | 60 dB at least |
+
+## Margins after extraction
+
+`benches/ota_op.sp` solves three operating points (balanced outputs, and the
+outputs held 0.3414 VDD apart either way by a DC-only loop) and has ngspice
+`show` every MOSFET after each. Its post script, `benches/op_margins.tcl`,
+finds each device of the ota subcircuit by its nets in the run's
+`cells.spice`, so it reads the schematic and Magic's renumbered extraction
+alike. It leaves out dummies and takes |VDS| - |Vdsat|, because some
+extracted units have drain and source swapped. The tables above were read
+from the bench's earlier form, which named each schematic device with @m and
+so ran on the schematic only. Over the grid, `signoff run signoff/sdm.toml
+--only spec` reads 0.212 V for ota_margin (the tail) and 0.103 V for
+ota_cascode_margin (the PMOS cascode at the top of the swing), both at ss,
+125 C, 3.0 V, against 0.214 V and 0.114 V on the schematic (`signoff sim
+signoff/sdm.toml ota_op --schematic --at temp=-40,27,125 --at vdd=3.0,5.5`).
+The extraction holds only capacitance, so the difference comes from the
+layout drawing each unit as two fingers of half the width, which the models
+bin differently. At that point the extracted run gives v(xdut.ndn) -
+v(xdut.tail) = 0.408 V, and the pair unit's own Vdsat, read with @m in a copy
+of the run's deck, is 0.167 V, so the pair margin is 0.241 V against the
+bench's 0.2405 V. With the schematic's Vdsat (0.177 V) it would be 0.231 V.
+A doubled or halved margin, or a swapped unit read with its sign, would be
+off by 0.12 V or more.

@@ -41,13 +41,13 @@ study:
 # netlists from the sizes
 netlists: $(GENERATED)
 
-cells/ota.spice benches/ota_bias.inc: design/ota.tcl cells/ota_netlist.tcl
-	tclsh cells/ota_netlist.tcl design/ota.tcl cells/ota.spice benches/ota_bias.inc
+cells/ota.spice benches/ota_bias.inc: cells/ota_sizes.tcl cells/ota_netlist.tcl
+	tclsh cells/ota_netlist.tcl cells/ota_sizes.tcl cells/ota.spice benches/ota_bias.inc
 
 # layouts
 layouts: $(LAYOUTS)
 
-build/gds/ota.gds: layout/ota.tcl design/ota.tcl
+build/gds/ota.gds: layout/ota.tcl cells/ota_sizes.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null
 
@@ -59,7 +59,7 @@ typical: netlists
 # committed generated files must equal a fresh build
 check-generated: tables
 	mkdir -p build/generated
-	tclsh cells/ota_netlist.tcl design/ota.tcl build/generated/ota.spice build/generated/ota_bias.inc
+	tclsh cells/ota_netlist.tcl cells/ota_sizes.tcl build/generated/ota.spice build/generated/ota_bias.inc
 	cmp cells/ota.spice build/generated/ota.spice
 	cmp benches/ota_bias.inc build/generated/ota_bias.inc
 	tclsh tables/resistors.tcl build/generated/resistor_tc.md build/generated

@@ -9,12 +9,14 @@ Vinp inp vcmi dc 0 ac 0.5
 Vinn inn vcmi dc 0 ac -0.5
 
 * integrating-phase load per side: Ci in series with Cs + Cd, plus CMFB, comparator and wiring
-XCIP outp lp sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XCSP lp vcmi sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
-XCLP outp vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
-XCIN outn ln sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XCSN ln vcmi sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
-XCLN outn vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCIP outp lp sky130_fd_pr__cap_mim_m3_1 W={ci_side} L={ci_side}
+XCSP lp vcmi sky130_fd_pr__cap_mim_m3_1 W={cs_side} L={cs_side}
+XCDP lp vcmi sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side}
+XCLP outp vss sky130_fd_pr__cap_mim_m3_1 W={cl_side} L={cl_side}
+XCIN outn ln sky130_fd_pr__cap_mim_m3_1 W={ci_side} L={ci_side}
+XCSN ln vcmi sky130_fd_pr__cap_mim_m3_1 W={cs_side} L={cs_side}
+XCDN ln vcmi sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side}
+XCLN outn vss sky130_fd_pr__cap_mim_m3_1 W={cl_side} L={cl_side}
 
 * DC path for the nodes between the capacitors, far below 1 Hz in effect
 RLP lp vcmi 1g

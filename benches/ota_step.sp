@@ -5,22 +5,22 @@ OTA settling of a 1 V differential step in the integrator's feedback network
 Xdut vdd vss sump sumn outp outn ibias vb1 vb2 cmfb ota
 
 * Ci from each output back to the opposite summing node
-XCIP outp sumn sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XCIN outn sump sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XCIP outp sumn sky130_fd_pr__cap_mim_m3_1 W={ci_side} L={ci_side}
+XCIN outn sump sky130_fd_pr__cap_mim_m3_1 W={ci_side} L={ci_side}
 
 * Cs and Cd per side, each through two switches of 1 kohm
-XCSP csp sump sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
-XCDP cdp sump sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
-XCSN csn sumn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
-XCDN cdn sumn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCSP csp sump sky130_fd_pr__cap_mim_m3_1 W={cs_side} L={cs_side}
+XCDP cdp sump sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side}
+XCSN csn sumn sky130_fd_pr__cap_mim_m3_1 W={cs_side} L={cs_side}
+XCDN cdn sumn sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side}
 RSP drvp csp 2k
 RDP drvp cdp 2k
 RSN drvn csn 2k
 RDN drvn cdn 2k
 
 * CMFB capacitors, comparator input and wiring
-XCLP outp vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
-XCLN outn vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCLP outp vss sky130_fd_pr__cap_mim_m3_1 W={cl_side} L={cl_side}
+XCLN outn vss sky130_fd_pr__cap_mim_m3_1 W={cl_side} L={cl_side}
 
 * Summing nodes held at the input common mode until 2 ns, so that the
 * operating point is defined; the step of 1.25 V per side starts at 5 ns.

@@ -1,10 +1,9 @@
-# Layout of the telescopic cascode OTA, drawn from the sizes in design/ota.tcl
+# Layout of the telescopic cascode OTA, drawn from the sizes in cells/ota_sizes.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # drawing rules in um
 set grid 0.005
-set finger_max 9.0
 set contact_pitch 0.29
 set track_width 0.4
 set ring_width 0.45
@@ -113,16 +112,12 @@ proc device_cell {type w l nf top bottom} {
 
 proc unit_shape {role} {
     set size [dict get $::sizes $role]
-    set folds [expr {2 * int(ceil([dict get $size w] / (2.0 * $::finger_max)))}]
-    set width [expr {round(double([dict get $size w]) / $folds / $::grid) * $::grid}]
-    if {$width < 0.42} {
-        error "$role is too narrow to fold in two"
-    }
-    list [dict get $size type] $width [dict get $size l] $folds
+    set width [expr {round([dict get $size w] / $::grid) * $::grid}]
+    list [dict get $size type] $width [dict get $size l] [dict get $size nf]
 }
 
-# Each unit is folded into an even number of fingers, so it starts and ends
-# on its source and neighbours with the same source share a diffusion.
+# Each unit has an even number of fingers, so it starts and ends on its
+# source and neighbours with the same source share a diffusion.
 proc islands {units} {
     set result {}
     set shape {}
@@ -379,23 +374,33 @@ proc mirrored {units} {
 # Magic stays at its prompt after an error in a script, so the drawing
 # runs under catch and a failure exits with status 1.
 if {[catch {
-    source [file join $root design ota.tcl]
+    source [file join $root cells ota_sizes.tcl]
 
     # size checks
     foreach role {pair ncas pcas load tail mirror} {
         if {![dict exists $sizes $role]} {
             error "sizes have no entry for $role"
         }
-        foreach key {type w l m} {
+        foreach key {type w l nf m} {
             if {![dict exists $sizes $role $key]} {
                 error "$role has no $key"
             }
         }
-        lassign [lmap key {type w l m} {dict get $sizes $role $key}] type width length count
+        lassign [lmap key {type w l nf m} {dict get $sizes $role $key}] type width length fingers count
         if {$type ni {n p} || ![string is double -strict $width] || $width <= 0 \
                 || ![string is double -strict $length] || $length <= 0 \
+                || ![string is integer -strict $fingers] || $fingers < 2 || $fingers % 2 != 0 \
                 || ![string is integer -strict $count] || $count < 1} {
             error "$role has a bad size: [dict get $sizes $role]"
+        }
+
+        # Magic would snap a finger width that is off the grid, and LVS would
+        # then fail on it, so it is refused here.
+        if {abs(round($width / $grid) * $grid - $width) > 1e-9} {
+            error "$role: w $width is off the $grid um grid"
+        }
+        if {$width < 0.42} {
+            error "$role: w $width is narrower than a 0.42 um finger"
         }
     }
     set pair_units [dict get $sizes pair m]

@@ -1,17 +1,19 @@
 # OTA layout
 
 `layout/ota.tcl` draws the OTA with Magic's sky130 device generators from the
-sizes in `design/ota.tcl`, so a new sizing redraws the cell without edits.
-`make layouts` runs it and writes `build/gds/ota.gds`; no layout output is
-committed. At the present sizes the cell is 45.3 um wide and 58.1 um tall,
-and `signoff run signoff/sdm.toml` reports ota.area_um2 = 2630.
+generated sizes file `cells/ota_sizes.tcl`, the same file the netlist is
+written from, so a new sizing redraws the cell without edits. `make layouts`
+runs it and writes `build/gds/ota.gds`; no layout output is committed. At the
+present sizes (5 um fingers, two to a unit) the cell is 67.2 um wide and
+44.1 um tall, and `signoff run signoff/sdm.toml --only drc,lvs,pex` reports
+ota.area_um2 = 2965.9.
 
 The cell is stacked on its vertical axis, from vss at the bottom to vdd at the
 top:
 
 | Row | Contents |
 |---|---|
-| tail | M9's units with the mirror diode M10 in the middle, one ibias gate bar |
+| tail | M9's units with the mirror diode M10's units in the middle, one ibias gate bar |
 | input pair | two rows, A B B A over B A A B, a dummy at each end of each row, in a closed P+ guard ring |
 | NMOS cascodes | M3 left, M4 right, one vb1 gate bar |
 | PMOS cascodes | M5 left, M6 right, one vb2 gate bar, in the n-well |
@@ -22,11 +24,14 @@ rail, and the guard ring around the pair is strapped to it on both sides. The
 PMOS devices share one n-well with a closed N+ ring whose top side is the vdd
 rail. Only vss taps the substrate.
 
-Each unit is folded into an even number of fingers of at most 9 um, and
-neighbouring units of one device share their source diffusion. LVS merges the
-fingers back into the schematic's units. The dummies have gate, drain and
+Every unit is drawn as nf fingers of exactly w um, as the sizes file gives
+them, and neighbouring units of one device share their source diffusion
+(nf is even, so a unit starts and ends on its source). The netlist writes
+each device as nf times m copies of one finger of w, so LVS merges the
+layout's fingers onto it as parallel devices. The input pair needs m to be a
+multiple of 4 for its common-centroid rows. The dummies have gate, drain and
 source on vss, which LVS drops, and Magic's extraction warns once for each of
-their eight fingers that a terminal is missing.
+their fingers that a terminal is missing.
 
 Metal2 runs along each row and metal3 risers carry the nets between rows. The
 risers are placed in mirrored pairs about the axis: the tail node on the axis,

@@ -51,7 +51,7 @@ bars.
 Two patches on the generator check that sign-off sees a broken layout. Each
 is applied to a copy by the faults check of `signoff run signoff/sdm.toml`.
 
-| Fault | Patch | Must fail | Seen in `signoff run signoff/sdm.toml --only faults` |
+| Fault | Patch | Must fail | Seen in the faults check of `signoff run signoff/sdm.toml` |
 |---|---|---|---|
-| cascode_short | metal2 from the outn drain track to the ndn source track, shorting M3 | ota_gain | 36.4 dB at fs, 125 C, 3.0 V |
+| cascode_short | metal2 from the outn drain track to the ndn source track, shorting M3 | ota_gain | 40.8 dB at ff, 125 C, 3.0 V |
 | spacing_cut | the ndn metal2 track runs on to 0.12 um from the ndp track | drc | KLayout m2.2 and Magic met2.2 |

@@ -12,10 +12,10 @@ CORNERS := tt ss ff sf fs
 TABLE_DIR := build/tables
 TABLES := $(CORNERS:%=$(TABLE_DIR)/%.done) $(TABLE_DIR)/widths.done
 
-.PHONY: all tables table-runs netlists layouts typical accuracy study test \
-	unit-tests check-generated check clean
+.PHONY: all tables table-runs sizes netlists layouts typical accuracy study proof \
+	test unit-tests check-generated check clean
 
-all: tables netlists layouts typical
+all: tables sizes netlists layouts typical
 
 # device tables, one ngspice worker per corner
 tables:
@@ -38,6 +38,12 @@ accuracy: tables
 study:
 	python3 benches/ideal_loop_study.py
 
+# sizes, bias targets and predictions from the sizing input. The netlists
+# depend on the committed sizes file alone, so a fault's build can remake
+# them from a patched copy without sizing again.
+sizes: tables
+	tclsh gomtra/gomtra.tcl size design/ota.tcl
+
 # netlists from the sizes
 netlists: $(GENERATED)
 
@@ -56,9 +62,18 @@ typical: netlists
 	signoff sim $(CONFIG) ota_ac --schematic --corner tt
 	signoff sim $(CONFIG) ota_step --schematic --corner tt
 
+# the sizer's predictions against ngspice on the schematic at every grid point
+proof: netlists
+	signoff sim $(CONFIG) ota_ac ota_op --schematic --at temp=-40,27,125 --at vdd=3.0,5.5 \
+		> build/proof_sim.log 2>&1 || { tail -20 build/proof_sim.log; exit 1; }
+	tclsh gomtra/proof.tcl cells/ota_predictions.csv build/signoff/sdm.sim.ota_ac+ota_op/spec
+
 # committed generated files must equal a fresh build
 check-generated: tables
 	mkdir -p build/generated
+	tclsh gomtra/gomtra.tcl size design/ota.tcl -out build/generated
+	cmp cells/ota_sizes.tcl build/generated/ota_sizes.tcl
+	cmp cells/ota_predictions.csv build/generated/ota_predictions.csv
 	tclsh cells/ota_netlist.tcl cells/ota_sizes.tcl build/generated/ota.spice build/generated/ota_bias.inc
 	cmp cells/ota.spice build/generated/ota.spice
 	cmp benches/ota_bias.inc build/generated/ota_bias.inc
@@ -74,7 +89,7 @@ unit-tests: tables
 
 test: check-generated unit-tests
 
-check: test layouts
+check: test layouts proof
 	signoff run $(CONFIG)
 
 clean:

@@ -31,11 +31,13 @@ SRN sumn vcmi rst 0 hold
 Vdrvp drvp 0 pwl(0 0.85 5n 0.85 5.5n 2.1)
 Vdrvn drvn 0 pwl(0 2.1 5n 2.1 5.5n 0.85)
 
+* The largest step is 50 ps. At 10 ps a run on the extracted OTA (about 200
+* fingers) took 38 s for a settling time 0.02 to 0.04 ns shorter.
 .option reltol=1e-5
 .control
 let tstep = 5n
-let tres = 10p
-tran 10p 100n 0 10p
+let tres = 50p
+tran 50p 100n 0 50p
 .endc
 .include settle.inc
 .end

@@ -22,13 +22,17 @@ First review
      - OTA gain of 55.7 dB at ff, 125 C, 3.0 V with L = 0.8 um and 0.1 V
        margins, because gds at low VDS is far above the square-law guess.
      - high
-     - L = 1 um for the pair, cascodes and loads; 0.2 V margins on tail, pair
-       and loads (``design/ota.tcl``). Gain is taken from each device's own gm
-       and gds at its own VDS in ``doc/ota_hand_calc.md``.
+     - Gomtra predicts gain from each device's own gm, gmb and gds at its
+       own VDS and VSB (``gomtra/ota.tcl``), sizes at the grid point where
+       gain is lowest with a 6 dB margin (``design/ota.tcl``), and lengthens
+       the device that raises it most. The pair and loads may not go under
+       1 um, and tail, pair and loads keep 0.2 V margins.
      - Row ota_gain on the extracted OTA over the whole grid, binding at
-       ff, 125 C, 3.0 V with 70.6 dB (``signoff run signoff/sdm.toml``).
-       The planted fault cascode_short fails it. The sizer's prediction
-       proof is ``unbuilt:proof:prediction``.
+       ff, 125 C, 3.0 V with 66.31 dB (``signoff run
+       signoff/sdm.toml``); the planted fault cascode_short fails it. The
+       sizer's gain lands within 1.01 % of ngspice on the schematic at all
+       42 points (``make proof``, ``gomtra/proof.tcl``), 66.35 dB predicted
+       against 66.31 dB at the binding point.
        Table part: the device tables step VDS by 25 mV up to 1 V, and the
        reader interpolates log(gds) at each device's own VDS
        (``doc/device_tables.md``). ``make accuracy`` reads gds/ID within
@@ -41,11 +45,18 @@ First review
      - high
      - The OTA benches make vcmi, vb1 and vb2 from replicas of the OTA's own
        devices with their sources at the target node voltages, so body effect
-       and corner are tracked. Every device's VDS - Vdsat margin at 3.0 V is
-       listed per corner in ``doc/ota_hand_calc.md``.
-     - ``benches/ota_op.sp`` at every corner at 3.0 V; row ota_swing_gain.
-       The generator that makes these levels is ``unbuilt:cell:bias``, and
-       vsum_min and vsum_max come with ``unbuilt:cell:sdm``.
+       and corner are tracked. Gomtra chooses the targets (vtail, vpair,
+       vload) from a VDS budget with body effect at every grid point, at
+       3.0 V and at 5.5 V with that supply's output common mode, and
+       predicts the levels the replicas make.
+     - The sizer's margins and replica levels against ngspice at all 42
+       points (``make proof``): margins within 3.1 %, vb1, vb2 and vcmi
+       within 0.23 mV. Rows ota_margin (0.16 V at least) and
+       ota_cascode_margin (0.08 V at least) on the extracted OTA, from
+       ``benches/ota_op.sp`` and ``benches/op_margins.tcl``, with the planted
+       faults load_third and tail_node_low. The generator that makes these
+       levels is ``unbuilt:cell:bias``, and vsum_min and vsum_max come with
+       ``unbuilt:cell:sdm``.
    * - DR-3
      - The ideal loop alone reads 46 to 47.5 dB at an unlucky offset and
        starting state.
@@ -120,12 +131,13 @@ First review
      - high
      - CMFB drives the PMOS load gates (port cmfb) and the tail is one device
        mirrored from ibias (``cells/ota.spice``), so the OTA's current is the
-       mirror's. The tail is sized for about 25 % margin on settling at its
-       worst point, not more.
+       mirror's. Gomtra sizes the tail as the least current that settles in
+       25 ns (30 ns less 20 %) at 90 % of its design value, at the slowest
+       grid point, so there is no more margin than that.
      - Row ota_settle over the grid, and the planted fault tail_halved
-       (``tests/faults/tail_halved.patch``), which the faults check of
-       ``signoff run signoff/sdm.toml`` catches at 38.8 ns (ss, 125 C,
-       3.0 V, extracted).
+       (``tests/faults/tail_halved.patch``, on ``cells/ota_sizes.tcl``),
+       which the faults check of ``signoff run signoff/sdm.toml`` catches at
+       43.92 ns (ss, capacitors high, 125 C, 3.0 V, extracted).
    * - DR-12
      - 128 ones read -4096 in a 13-bit decimator.
      - medium
@@ -199,9 +211,12 @@ the shortest run or calculation that shows it.
        0.5 (VDD - 3.0 V), 3.0 V at 5.5 V (``design/ota.tcl``). The same run
        then reads 70.6 dB or more at every corner.
      - Own row ota_swing_gain, 60 dB at least at 0.341 VDD differential,
-       over the whole grid. The generator must make this reference:
-       ``unbuilt:cell:bias:vcmo_supply``; the sizer's swing check:
-       ``unbuilt:sizer:swing``.
+       over the whole grid. The sizer checks the cascodes' margins with the
+       outputs at vcmo -/+ 0.1705 VDD at every grid point and sizes vpair
+       and vload for them; its prediction lands within 3.1 % of
+       ota_op on the schematic (``make proof``), and row ota_cascode_margin
+       holds 0.08 V after extraction. The generator must make this
+       reference: ``unbuilt:cell:bias:vcmo_supply``.
    * - R2-3
      - The bitstream's mean is vin/VDD, so ripple on VDD multiplies the
        signal: 100 mV at 100 kHz with a -3 dBFS DC input leaves 71 mV at the
@@ -244,6 +259,33 @@ entered here as the parts that carry them are built.
      - Severity
      - Fix
      - Covered by
+   * - R3-3
+     - ota_step feeds an ideal 25 uA, so the settling row never sees the
+       bias generator at its low corner; at 90 % of 150 uA the extracted
+       first OTA reads about 25 ns.
+     - high
+     - Gomtra sizes the tail for settling at 90 % of its design current
+       (``tail_floor`` in ``design/ota.tcl``) and predicts both figures at
+       every grid point (settle_floor_ns and settle_ns in
+       ``cells/ota_predictions.csv``).
+     - The sizer's settle_ns lands within -0.6 to +2.6 % of ota_step on
+       the schematic at all 42 points (``doc/ota_sizing.md``). Benches that
+       take the tail current from the generator come with
+       ``unbuilt:cell:bias``.
+   * - R3-4
+     - A requirement no size can meet stops a sizer that treats it as an
+       error, so CI fails and the unmet row can never be recorded.
+     - high
+     - Input errors stop the sizer (exit 2, one line naming the input, the
+       grid point and the figure). A miss writes the best sizes, marks
+       ``miss.REQUIREMENT.FIGURE`` with the best figure and its point in
+       the prediction table, and exits 1 unless ``known_misses`` names it
+       with a reason that stands in ``signoff/pending``.
+     - ``tests/sizer.test``: miss-impossible, miss-just-past,
+       miss-just-inside, miss-known and miss-known-not-pending, and the
+       error cases error-unknown-device, error-nokit,
+       error-missing-corner, error-missing-temperature, error-garbled-row
+       and error-out-of-range.
    * - R3-5
      - Bin 16 spans 96.9 to 103.1 kHz, where first-order shaped noise rises
        as f squared, so counting it whole reads 0.2 to 0.4 dB more noise

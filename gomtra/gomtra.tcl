@@ -2,6 +2,8 @@
 # Gomtra's command line:
 #   tclsh gomtra/gomtra.tcl size design/ota.tcl ?-out cells? ?-tables build/tables?
 #       ?-points {NAME ...}? ?-pending signoff/pending?
+#   tclsh gomtra/gomtra.tcl predict design/ota.tcl SIZES.tcl OUT.csv ?-tables build/tables?
+# predict writes the figures of sizes chosen elsewhere, by hand for example.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
@@ -10,6 +12,7 @@ source [file join $root gomtra sizer.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh gomtra/gomtra.tcl size INPUT ?-out DIR? ?-tables DIR? ?-points {NAME ...}? ?-pending FILE?"
+    puts stderr "       tclsh gomtra/gomtra.tcl predict INPUT SIZES OUT ?-tables DIR?"
     exit 2
 }
 
@@ -64,15 +67,37 @@ proc size_command {arguments} {
     expr {[llength $left] ? 1 : 0}
 }
 
-if {[lindex $argv 0] ne "size"} {
+proc predict_command {arguments} {
+    global root
+    if {[llength $arguments] ni {3 5} || ([llength $arguments] == 5 && [lindex $arguments 3] ne "-tables")} {
+        usage
+    }
+    lassign $arguments input_path sizes_path out_path
+    set tables [file join $root build tables]
+    if {[llength $arguments] == 5} {
+        set tables [lindex $arguments 4]
+    }
+    set input [gomtra::sizer::read_input $input_path]
+    lassign [gomtra::sizer::read_sizes $sizes_path] sizes targets
+    set design [gomtra::sizer::design $input $tables]
+    dict set design sizes $sizes
+    dict set design targets $targets
+    set results [gomtra::sizer::evaluate_all $design [gomtra::grid]]
+    set shown [string map [list $root/ {}] [file normalize $sizes_path]]
+    write_file $out_path [gomtra::sizer::predictions_text $results {} "gomtra/gomtra.tcl predict from $shown"]
+    return 0
+}
+
+set commands {size size_command predict predict_command}
+if {![dict exists $commands [lindex $argv 0]]} {
     usage
 }
-if {[catch {size_command [lrange $argv 1 end]} status options]} {
+if {[catch {[dict get $commands [lindex $argv 0]] [lrange $argv 1 end]} status options]} {
     if {[lindex [dict get $options -errorcode] 0] eq "GOMTRA"} {
-        # every line names the sizing input
-        set input [lindex $argv 1]
-        if {![string match "$input:*" $status]} {
-            set status "$input: $status"
+        # errors at a grid point name the sizing input too; the readers'
+        # errors start with their own file
+        if {[string match "at *" $status]} {
+            set status "[lindex $argv 1]: $status"
         }
         puts stderr "gomtra: [lindex [split $status \n] 0]"
         exit 2

@@ -2,9 +2,10 @@
 #
 # The sizer chooses lengths, unit counts, the tail current and the node
 # targets that the replicas hold (vtail, vpair, vload), in this order: unit
-# counts from the VDS budget at every grid point, the tail current and pair
-# from settling at the bias generator's floor where it is slowest, and
-# longer devices where gain is lowest. It repeats until no choice moves.
+# counts from the VDS budget, the tail current and pair from settling at
+# the bias generator's floor where it is slowest, and longer devices where
+# gain is lowest. It repeats until no choice moves, on the grid points
+# where some figure is worst, and checks the result at every point.
 
 namespace eval gomtra::sizer {
     variable required {block topology kit devices gain settle drive capacitors swing
@@ -22,30 +23,37 @@ proc gomtra::sizer::fail {message} {
     return -code error -errorcode {GOMTRA INPUT} $message
 }
 
-# The sizing input is a Tcl script of set commands, read in a safe
-# interpreter so that it can't run anything else
-proc gomtra::sizer::read_input {path} {
-    variable required
+# Sizing inputs and sizes files are Tcl scripts of set commands, read in a
+# safe interpreter so that they can't run anything else. Returns a dict of
+# the variables named.
+proc gomtra::sizer::read_script {path kind names} {
     if {![file readable $path]} {
-        fail "$path: no such sizing input"
+        fail "$path: no such $kind"
     }
-    set reader [interp create -safe]
     set channel [open $path]
     set text [read $channel]
     close $channel
-    if {[catch {$reader eval $text} message]} {
-        interp delete $reader
+    set reader [interp create -safe]
+    set values {}
+    set status [catch {
+        $reader eval $text
+        foreach name $names {
+            if {![$reader eval [list info exists $name]]} {
+                fail "the $kind sets no '$name'"
+            }
+            dict set values $name [$reader eval [list set $name]]
+        }
+    } message]
+    interp delete $reader
+    if {$status} {
         fail "$path: [lindex [split $message \n] 0]"
     }
-    set input {}
-    foreach name $required {
-        if {![$reader eval [list info exists $name]]} {
-            interp delete $reader
-            fail "$path: the sizing input sets no '$name'"
-        }
-        dict set input $name [$reader eval [list set $name]]
-    }
-    interp delete $reader
+    return $values
+}
+
+proc gomtra::sizer::read_input {path} {
+    variable required
+    set input [read_script $path "sizing input" $required]
     check_input $path $input
     return $input
 }
@@ -150,8 +158,8 @@ proc gomtra::sizer::evaluate_all {design points} {
     return $results
 }
 
-# The worst point of a figure over results: the least, or the greatest with
-# -greatest. Ties keep the earlier point in grid order.
+# The worst point of a figure over results, the least or the greatest as
+# sense says. Ties keep the earlier point in grid order.
 proc gomtra::sizer::worst {results figure {sense least}} {
     set best {}
     dict for {name figures} $results {
@@ -627,6 +635,26 @@ proc gomtra::sizer::size {input tables points {log stdout}} {
     bind vload "vload [format %.3f [dict get $state nodes vload]] V, from load_margin and pcas_swing_margin" \
         [lindex [worst $results load_margin] 0]
     list $design $results $misses
+}
+
+# A sizes file as the sizer writes it, for predictions of other sizes
+proc gomtra::sizer::read_sizes {path} {
+    variable roles
+    set values [read_script $path "sizes file" {sizes targets}]
+    dict with values {}
+    foreach role $roles {
+        foreach key {type w l nf m} {
+            if {![dict exists $sizes $role $key]} {
+                fail "$path: $role has no $key"
+            }
+        }
+    }
+    foreach key {ibias itail vtail vpair vload} {
+        if {![dict exists $targets $key] || ![string is double -strict [dict get $targets $key]]} {
+            fail "$path: targets need a number for $key"
+        }
+    }
+    list $sizes $targets
 }
 
 # outputs

@@ -169,6 +169,18 @@ test error-no-input {a sizing input that does not exist} -body {
     list $status $stderr
 } -match glob -result "2 {gomtra: */nowhere.tcl: no such sizing input}"
 
+test error-predict-no-sizes {predict on a sizes file that does not exist} -body {
+    set status [catch {exec tclsh [file join $root gomtra gomtra.tcl] predict \
+        [file join $root design ota.tcl] [file join $work nowhere_sizes.tcl] [file join $work out.csv]} message]
+    list $status $message
+} -match glob -result "1 {gomtra: */nowhere_sizes.tcl: no such sizes file}"
+
+test error-predict-no-nf {predict on sizes without a finger count} -body {
+    set status [catch {exec tclsh [file join $root gomtra gomtra.tcl] predict \
+        [file join $root design ota.tcl] [file join $cases sizer_sizes_no_nf.tcl] [file join $work out.csv]} message]
+    list $status $message
+} -match glob -result "1 {gomtra: */sizer_sizes_no_nf.tcl: tail has no nf}"
+
 # misses: the best sizes are written, the miss is marked with its best
 # figure and point, and only a known miss with its pending row exits 0
 

@@ -9,14 +9,20 @@ are described in `doc/`; the specification is `signoff/sdm.limits.toml`.
 
 On a fresh machine, from the repository root:
 
-    make          # device tables, netlists, layouts, benches at the typical corner
-    make check    # what CI runs: tables, unit tests, then signoff run signoff/sdm.toml
+    make          # device tables, sizing, netlists, layouts, benches at the typical corner
+    make check    # what CI runs: tables, unit tests, the sizer's proof, then signoff run signoff/sdm.toml
 
 `make tables` alone builds the device tables under `build/tables`, one
 ngspice worker per process corner (`JOBS=N` sets the number of workers);
 `doc/device_tables.md` gives what they hold and what they cost. `make accuracy` compares the table reader with direct
 ngspice operating points, and `make study` reruns the ideal-loop study behind
 `doc/thesis_numbers.md`.
+
+`make sizes` runs the sizer on `design/ota.tcl` (`tclsh gomtra/gomtra.tcl
+size design/ota.tcl`) and writes `cells/ota_sizes.tcl` and
+`cells/ota_predictions.csv`. The netlist and layout generators read the
+sizes file, and `make proof` compares the predictions with ngspice at every
+grid point. `doc/ota_sizing.md` describes the sizer and its results.
 
 ## Tools
 
@@ -39,10 +45,10 @@ and fault that is not built or not met yet.
 
 | Folder | Contents |
 |---|---|
-| gomtra/ | the Tcl package: device-table reader and look_up |
+| gomtra/ | the Tcl package: device-table reader, the OTA sizer, its command line and its proof |
 | tables/ | ngspice sweeps of the devices and resistors, and their checks |
-| design/ | sizes and operating targets, one Tcl dict per block |
-| cells/ | generated SPICE subcircuits and their generators |
+| design/ | sizing inputs: requirements and choices, one file per block |
+| cells/ | generated sizes, predictions and SPICE subcircuits, and the netlist generator |
 | layout/ | Magic Tcl layout generators |
 | benches/ | ngspice decks and the measurement files they include |
 | signoff/ | sdm.toml, the locked limits copy, pending |

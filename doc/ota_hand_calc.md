@@ -7,9 +7,12 @@ current from a diode (M10), NMOS cascodes (M3, M4) take vb1, PMOS cascodes
 on their gates. Because the CMFB drives the loads, the OTA's current is
 exactly the mirror's, which is what the bias spread row will measure.
 
-The sizes and operating targets are in `design/ota.tcl`. The schematic
-(`cells/ota.spice`) and the bench bias (`benches/ota_bias.inc`) are
-generated from it, and so is the layout.
+This note is the hand calculation of the first OTA, whose sizes are kept in
+`doc/ota_hand_sizes.tcl`. Gomtra has since replaced them: `design/ota.tcl`
+now holds requirements only, and the sizer writes `cells/ota_sizes.tcl`,
+from which the schematic, the bench bias and the layout are generated.
+`doc/ota_sizing.md` sets the two designs side by side. The figures below
+are those of the hand sizes.
 
 | Device | Role | W x m (um) | L (um) |
 |---|---|---|---|
@@ -182,7 +185,7 @@ of `build/gds/ota.gds` (2630 um2) at all seven corners, each at -40, 27 and
 
 ## Margins after extraction
 
-`benches/ota_op.sp` solves three operating points (balanced outputs, and the
+These figures were taken with the hand sizes. `benches/ota_op.sp` solves three operating points (balanced outputs, and the
 outputs held 0.3414 VDD apart either way by a DC-only loop) and has ngspice
 `show` every MOSFET after each. Its post script, `benches/op_margins.tcl`,
 finds each device of the ota subcircuit by its nets in the run's

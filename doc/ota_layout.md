@@ -3,10 +3,10 @@
 `layout/ota.tcl` draws the OTA with Magic's sky130 device generators from the
 generated sizes file `cells/ota_sizes.tcl`, the same file the netlist is
 written from, so a new sizing redraws the cell without edits. `make layouts`
-runs it and writes `build/gds/ota.gds`; no layout output is committed. At the
-present sizes (5 um fingers, two to a unit) the cell is 67.2 um wide and
-44.1 um tall, and `signoff run signoff/sdm.toml --only drc,lvs,pex` reports
-ota.area_um2 = 2965.9.
+runs it and writes `build/gds/ota.gds`; no layout output is committed. With
+the sizer's sizes (5 um fingers, two to a unit, 202 devices in the
+extraction) `signoff run signoff/sdm.toml` reports ota.area_um2 = 6202.1,
+against 2630 for the hand sizes.
 
 The cell is stacked on its vertical axis, from vss at the bottom to vdd at the
 top:
@@ -53,5 +53,5 @@ is applied to a copy by the faults check of `signoff run signoff/sdm.toml`.
 
 | Fault | Patch | Must fail | Seen in the faults check of `signoff run signoff/sdm.toml` |
 |---|---|---|---|
-| cascode_short | metal2 from the outn drain track to the ndn source track, shorting M3 | ota_gain | 40.8 dB at ff, 125 C, 3.0 V |
+| cascode_short | metal2 from the outn drain track to the ndn source track, shorting M3 | ota_gain | 46.98 dB at ff, 125 C, 3.0 V |
 | spacing_cut | the ndn metal2 track runs on to 0.12 um from the ndp track | drc | KLayout m2.2 and Magic met2.2 |

@@ -356,38 +356,27 @@ proc gomtra::sizer::fit_budget {design input state points} {
 }
 
 # After the full evaluation: a target moves by what its device's margin
-# misses at the worst point, where the neighbour on the same side can give
-# it up
+# misses at the worst point. vpair and vload each sit between two devices,
+# so they move by half the difference of the two shortfalls.
 proc gomtra::sizer::correct_targets {input state results} {
     set margins [dict get $input margins]
+    set limit [dict get $input body_limit]
     set moved 0
     lassign [worst $results tail_margin] where value
     set short [expr {[dict get $margins tail] - $value}]
     if {$short > 0.0005} {
-        dict set state nodes vtail [expr {min([dict get $input body_limit], [dict get $state nodes vtail] + ceil($short / 0.005) * 0.005)}]
+        dict set state nodes vtail [expr {min($limit, [dict get $state nodes vtail] + ceil($short / 0.005) * 0.005)}]
         set moved 1
     }
-    lassign [worst $results pair_margin] where pair_value
-    lassign [worst $results ncas_swing_margin] where ncas_value
-    set pair_short [expr {[dict get $margins pair] - $pair_value}]
-    set ncas_short [expr {[dict get $margins ncas] - $ncas_value}]
-    if {$pair_short > 0.0005 || $ncas_short > 0.0005} {
-        set shift [expr {($pair_short - $ncas_short) / 2.0}]
-        set shift [expr {round($shift / 0.005) * 0.005}]
-        if {$shift != 0} {
-            dict set state nodes vpair [expr {min([dict get $input body_limit], [dict get $state nodes vpair] + $shift)}]
-            set moved 1
+    foreach {node below above} {vpair pair ncas vload load pcas} {
+        set below_short [expr {[dict get $margins $below] - [lindex [worst $results ${below}_margin] 1]}]
+        set above_short [expr {[dict get $margins $above] - [lindex [worst $results ${above}_swing_margin] 1]}]
+        if {$below_short <= 0.0005 && $above_short <= 0.0005} {
+            continue
         }
-    }
-    lassign [worst $results load_margin] where load_value
-    lassign [worst $results pcas_swing_margin] where pcas_value
-    set load_short [expr {[dict get $margins load] - $load_value}]
-    set pcas_short [expr {[dict get $margins pcas] - $pcas_value}]
-    if {$load_short > 0.0005 || $pcas_short > 0.0005} {
-        set shift [expr {($load_short - $pcas_short) / 2.0}]
-        set shift [expr {round($shift / 0.005) * 0.005}]
+        set shift [expr {round(($below_short - $above_short) / 2.0 / 0.005) * 0.005}]
         if {$shift != 0} {
-            dict set state nodes vload [expr {min([dict get $input body_limit], [dict get $state nodes vload] + $shift)}]
+            dict set state nodes $node [expr {min($limit, [dict get $state nodes $node] + $shift)}]
             set moved 1
         }
     }

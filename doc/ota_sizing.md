@@ -203,8 +203,9 @@ of 15 to 30 um fingers read from the 5 um table, which the 5 um units avoid.
 - The step is the 1 V differential step of the specification's row. At
   5.5 V the integrator's own step reaches 1.88 V, which neither the sizer
   nor any row checks yet.
-- The sizer's run takes about 2 minutes on one core for the 42 points, most
-  of it in reading the tables and in the first full evaluation.
+- The sizer's run for the 42 points took 70.1 s on one core in the CI run of
+  this landing (`make check-generated`), most of it in reading the tables and
+  in the first full evaluation.
 - The margin bench leaves out devices whose drain and source share a net, as
   dummies are. A cascode shorted from drain to source looks the same, so
   ota_margin cannot see the cascode_short fault; ota_gain catches it.

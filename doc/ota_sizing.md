@@ -30,7 +30,7 @@ committed copies. The circuit and its ports are described in
 The unit is two fingers of 5 um because the device tables measure one 5 um
 finger. Between 1 um and 5 um the tables differ by up to 184 % in NMOS gds/ID
 (`doc/device_tables.md`), and the hand sizes below, read from the 5 um table
-with 15 to 30 um fingers, are predicted 15 % high in gain. With every finger
+with 15 to 30 um fingers, are predicted up to 15 % high in gain. With every finger
 at 5 um, the schematic device is the table's device.
 
 ## How the sizer works
@@ -186,9 +186,13 @@ landed with the sizer gave:
 Settling is not part of the proof, but the ota_step run above reads within
 -0.6 % to +2.6 % of settle_ns at every grid point (22.81 ns measured against
 22.74 ns predicted at the slowest point). The phase margin is predicted 8 to
-12 degrees high (81.3 against 70.4 degrees at the lowest point): the bench
-loses about twice the phase that the NMOS cascode-source pole explains, and
-the sizer does not size for phase margin.
+12 degrees high (81.3 against 70.4 degrees at the lowest point). In a copy
+of the ota_ac deck from `make proof` at ss_cold_low, 125 C, 3.0 V, with
+measures of the cascode-source nodes added (not committed), the voltage at
+the NMOS cascode sources lags 15.1 degrees at the ugf against its low-frequency
+phase, where the predicted pole (1.46 GHz) gives 6.5 degrees, so nearly all of
+the bench's excess phase is at that node and the sizer's model of it is short
+by more than half. The sizer does not size for phase margin.
 
 The hand sizes were predicted the same way (`tclsh gomtra/gomtra.tcl predict
 design/ota.tcl doc/ota_hand_sizes.tcl OUT.csv`) and compared with `signoff

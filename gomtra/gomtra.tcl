@@ -9,17 +9,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require gomtra
 source [file join $root gomtra sizer.tcl]
+source [file join $root tables common.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh gomtra/gomtra.tcl size INPUT ?-out DIR? ?-tables DIR? ?-points {NAME ...}? ?-pending FILE?"
     puts stderr "       tclsh gomtra/gomtra.tcl predict INPUT SIZES OUT ?-tables DIR?"
     exit 2
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 proc size_command {arguments} {
@@ -54,8 +49,8 @@ proc size_command {arguments} {
     set block [dict get $input block]
     set out [dict get $options -out]
     file mkdir $out
-    write_file [file join $out ${block}_sizes.tcl] [gomtra::sizer::sizes_text $design $input $generator]
-    write_file [file join $out ${block}_predictions.csv] \
+    write_text [file join $out ${block}_sizes.tcl] [gomtra::sizer::sizes_text $design $input $generator]
+    write_text [file join $out ${block}_predictions.csv] \
         [gomtra::sizer::predictions_text $results $misses $generator]
     gomtra::sizer::report $design $results $misses stdout
     puts "gomtra: sized $block at [llength $points] grid points in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
@@ -84,7 +79,7 @@ proc predict_command {arguments} {
     dict set design targets $targets
     set results [gomtra::sizer::evaluate_all $design [gomtra::grid]]
     set shown [string map [list $root/ {}] [file normalize $sizes_path]]
-    write_file $out_path [gomtra::sizer::predictions_text $results {} "gomtra/gomtra.tcl predict from $shown"]
+    write_text $out_path [gomtra::sizer::predictions_text $results {} "gomtra/gomtra.tcl predict from $shown"]
     return 0
 }
 

@@ -224,7 +224,6 @@ proc gomtra::sizer::vdsats {design input state points} {
     set result {}
     foreach point $points {
         set tables [gomtra::ota::tables $design $point]
-        set vdd [dict get $point vdd]
         foreach {role type current drain body} [list \
                 tail n $ibias diode 0 \
                 pair n $half 0.4 [dict get $nodes vtail] \
@@ -271,7 +270,7 @@ proc gomtra::sizer::targets {input vdsats points} {
     foreach point $points {
         set values [dict get $vdsats [dict get $point name]]
         set vdd [dict get $point vdd]
-        set vcmo [expr {[dict get $input vcmo at_3v0] + [dict get $input vcmo slope] * ($vdd - 3.0)}]
+        set vcmo [gomtra::ota::output_common_mode $input $vdd]
         set low_output [expr {$vcmo - $half_swing * $vdd}]
         set high_output [expr {$vcmo + $half_swing * $vdd}]
         set pair_low [expr {max($pair_low, $vtail + [dict get $values pair] + $pair)}]
@@ -289,7 +288,7 @@ proc gomtra::sizer::targets {input vdsats points} {
 }
 
 # Unit counts that fit the budget: while a side has no slack, the device
-# on it with the largest Vdsat at the binding point gets more units
+# on it with the largest Vdsat over the points gets more units
 proc gomtra::sizer::fit_budget {design input state points} {
     set most [dict get $input layout most]
     set group [dict get $input layout pair_group]
@@ -307,7 +306,6 @@ proc gomtra::sizer::fit_budget {design input state points} {
             lappend short p {pcas load}
         }
         if {![llength $short]} {
-            dict set state slack [list [dict get $nodes slack_n] [dict get $nodes slack_p]]
             return $state
         }
         set grown 0
@@ -348,7 +346,6 @@ proc gomtra::sizer::fit_budget {design input state points} {
             }
         }
         if {!$grown} {
-            dict set state slack [list [dict get $nodes slack_n] [dict get $nodes slack_p]]
             return $state
         }
     }
@@ -392,7 +389,7 @@ proc gomtra::sizer::least_tail {design input state point goal} {
         dict set state counts tail $count
         dict get [gomtra::sizer::evaluate [gomtra::sizer::realize $design $input $state] $point] settle_floor_ns
     }} $design $input $state $point]
-    set high [expr {$most}]
+    set high $most
     if {[{*}$settles $high] > $goal} {
         return {}
     }
@@ -583,6 +580,7 @@ proc gomtra::sizer::size {input tables points {log stdout}} {
     set results [evaluate_all [realize $design $input $state] $points]
     set active [lmap name [binding $input $results] {find_point $points $name}]
     set seen {}
+    set results {}
     for {set round 1} {$round <= 20} {incr round} {
         lassign [choose $design $input $state $active] state lengthened
         set key [describe $state]
@@ -605,10 +603,14 @@ proc gomtra::sizer::size {input tables points {log stdout}} {
         if {!$added} {
             break
         }
+        set results {}
     }
 
+    # the loop's last check stands when it ended there
     set design [realize $design $input $state]
-    set results [evaluate_all $design $points]
+    if {![dict size $results]} {
+        set results [evaluate_all $design $points]
+    }
     set misses {}
     foreach {name figure sense goal requirement} [checks $input] {
         lassign [worst $results $figure $sense] where value

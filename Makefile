@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/sdm.toml
 JOBS ?= $(shell nproc)
 
-GENERATED := cells/ota.spice benches/ota_bias.inc
+GENERATED := cells/ota.spice benches/ota_bias.inc cells/integrator.spice cells/cmfb.spice
 LAYOUTS := build/gds/ota.gds
 CORNERS := tt ss ff sf fs
 TABLE_DIR := build/tables
@@ -50,6 +50,9 @@ netlists: $(GENERATED)
 cells/ota.spice benches/ota_bias.inc: cells/ota_sizes.tcl cells/ota_netlist.tcl
 	tclsh cells/ota_netlist.tcl cells/ota_sizes.tcl cells/ota.spice benches/ota_bias.inc
 
+cells/integrator.spice cells/cmfb.spice: cells/integrator_sizes.tcl cells/integrator_netlist.tcl
+	tclsh cells/integrator_netlist.tcl cells/integrator_sizes.tcl cells/integrator.spice cells/cmfb.spice
+
 # layouts
 layouts: $(LAYOUTS)
 
@@ -77,6 +80,9 @@ check-generated: tables
 	tclsh cells/ota_netlist.tcl cells/ota_sizes.tcl build/generated/ota.spice build/generated/ota_bias.inc
 	cmp cells/ota.spice build/generated/ota.spice
 	cmp benches/ota_bias.inc build/generated/ota_bias.inc
+	tclsh cells/integrator_netlist.tcl cells/integrator_sizes.tcl build/generated/integrator.spice build/generated/cmfb.spice
+	cmp cells/integrator.spice build/generated/integrator.spice
+	cmp cells/cmfb.spice build/generated/cmfb.spice
 	tclsh tables/resistors.tcl build/generated/resistor_tc.md build/generated
 	cmp doc/resistor_tc.md build/generated/resistor_tc.md
 	tclsh tables/build.tcl sample $(TABLE_DIR) build/generated

@@ -1,5 +1,6 @@
 OTA open-loop AC gain with the integrating-phase load
 .include ota_bias.inc
+.include ota_cmloop.inc
 .include ../cells/ota.spice
 
 Xdut vdd vss inp inn outp outn ibias vb1 vb2 cmfb ota

@@ -1,5 +1,6 @@
 OTA operating point: VDS - Vdsat of every device at balance and at the swing extremes
 .include ota_bias.inc
+.include ota_cmloop.inc
 .include ../cells/ota.spice
 
 Xdut vdd vss inp inn outp outn ibias vb1 vb2 cmfb ota

@@ -1,5 +1,6 @@
 OTA settling of a 1 V differential step in the integrator's feedback network
 .include ota_bias.inc
+.include ota_cmloop.inc
 .include ../cells/ota.spice
 
 Xdut vdd vss sump sumn outp outn ibias vb1 vb2 cmfb ota

@@ -113,20 +113,10 @@ proc bench_bias {sizes targets loads input} {
             "Vrpair rpair 0 $vpair" "NMOS cascode gate: pair drains at vpair"] \
         {*}[replica $sizes $unit pcas RPCAS vb2 rload "vb2 0" \
             "Vrload vdd rload $vload" "PMOS cascode gate: load drains at vdd - vload"] \
+        {*}[replica $sizes $unit load RLOAD vb3 vdd "vb3 0" \
+            "" "PMOS load gate for the CMFB: a load unit at its own VSG"] \
         "* output common-mode reference, rising with the supply" \
-        "Vcmo vcmo 0 {vcmo_ref}" \
-        "" \
-        "* ideal common-mode loop onto the load gates: proportional gain 1 down" \
-        "* to 1 MHz and a DC gain of 1e4, so the output common mode sits on vcmo;" \
-        "* the gate drive is clamped to the rails, which keeps a DC sweep from" \
-        "* landing on a solution with the load gates far above the supply" \
-        "Ecmsense cmerr 0 value = {(v(outp) + v(outn)) / 2 - v(vcmo)}" \
-        "Gcmfb 0 cmraw cmerr 0 1m" \
-        "Rcmfb cmraw cmint 1k" \
-        "Ccmfb cmint cmrest 160p" \
-        "Rcmleak cmint cmrest 10meg" \
-        "Ecmrest cmrest 0 vdd 0 0.6" \
-        "Bcmfb cmfb 0 V = {max(0, min(v(vdd), v(cmraw)))}"]
+        "Vcmo vcmo 0 {vcmo_ref}"]
     return "[join $lines \n]\n"
 }
 
@@ -134,9 +124,14 @@ proc bench_bias {sizes targets loads input} {
 # current, with its source held by the given source line
 proc replica {sizes unit role name node source feed hold comment} {
     set current [expr {$unit / [dict get [size_of $sizes $role] m]}]
-    list "* $comment" $hold \
+    set lines [list "* $comment"]
+    if {$hold ne {}} {
+        lappend lines $hold
+    }
+    lappend lines \
         [format "I%s %s %g" [string tolower $name] $feed $current] \
         [device $sizes $name $role $node $node $source 1] ""
+    return $lines
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

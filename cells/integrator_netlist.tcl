@@ -48,7 +48,7 @@ proc mos {name type drain gate source unit units} {
 }
 
 # A switch is an NMOS on the phase, a PMOS on its complement, or both.
-proc switch {switches unit name side a b phase} {
+proc switch_devices {switches unit name side a b phase} {
     lassign [fingers $switches $name] n p
     set label [string toupper $name$side]
     set lines {}
@@ -93,23 +93,23 @@ proc integrator {unit switches drivers capacitors input} {
 
     lappend lines "" "* bottom plates: input common mode in phase 1, summing node in phase 2"
     foreach s {p n} {
-        lappend lines {*}[switch $switches $unit s1 $s b$s vcmi ph1e]
-        lappend lines {*}[switch $switches $unit s2 $s b$s sum$s ph2e]
+        lappend lines {*}[switch_devices $switches $unit s1 $s b$s vcmi ph1e]
+        lappend lines {*}[switch_devices $switches $unit s2 $s b$s sum$s ph2e]
     }
 
     lappend lines "" "* Cs: input in phase 1, output common mode in phase 2"
     foreach s {p n} {
-        lappend lines {*}[switch $switches $unit s3 $s ts$s vin$s ph1]
-        lappend lines {*}[switch $switches $unit s4 $s ts$s vcmo ph2]
+        lappend lines {*}[switch_devices $switches $unit s3 $s ts$s vin$s ph1]
+        lappend lines {*}[switch_devices $switches $unit s4 $s ts$s vcmo ph2]
     }
 
     # Each side's DAC plate goes to vdd on its own select and to vss on the
     # other's, so selp takes outp down.
     lappend lines "" "* Cd: output common mode in phase 1, a rail in phase 2"
     foreach s {p n} other {n p} {
-        lappend lines {*}[switch $switches $unit s5 $s td$s vcmo ph1]
-        lappend lines {*}[switch $switches $unit s6 $s td$s vdd sel$s]
-        lappend lines {*}[switch $switches $unit s7 $s td$s vss sel$other]
+        lappend lines {*}[switch_devices $switches $unit s5 $s td$s vcmo ph1]
+        lappend lines {*}[switch_devices $switches $unit s6 $s td$s vdd sel$s]
+        lappend lines {*}[switch_devices $switches $unit s7 $s td$s vss sel$other]
     }
 
     lappend lines "" "* one inverter per phase for the PMOS gates"
@@ -139,10 +139,10 @@ proc cmfb {unit switches cmfb input} {
         lappend lines "" "* side $s"
         lappend lines [capacitor CC$label cm out$s $side [array_of $cmfb cc]]
         lappend lines [capacitor CR$label rg$s ro$s $side [array_of $cmfb cr]]
-        lappend lines {*}[switch $switches $unit c1 $s ro$s vcmo ph1]
-        lappend lines {*}[switch $switches $unit c2 $s rg$s vb3 ph1]
-        lappend lines {*}[switch $switches $unit c3 $s ro$s out$s ph2]
-        lappend lines {*}[switch $switches $unit c4 $s rg$s cm ph2]
+        lappend lines {*}[switch_devices $switches $unit c1 $s ro$s vcmo ph1]
+        lappend lines {*}[switch_devices $switches $unit c2 $s rg$s vb3 ph1]
+        lappend lines {*}[switch_devices $switches $unit c3 $s ro$s out$s ph2]
+        lappend lines {*}[switch_devices $switches $unit c4 $s rg$s cm ph2]
     }
     lappend lines ".ends cmfb"
     return "[join $lines \n]\n"

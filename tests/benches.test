@@ -89,4 +89,46 @@ test swing-no-output {a deck without the output node gives errors and no figure}
     list [dict exists $figures gain_swing_db] [expr {[llength $errors] > 0}]
 } -result {0 1}
 
+# edge order at the integrator's drivers: the stand-in's complements are late
+# by known amounts against the bench's pins (early phases lead by 0.5 ns and
+# fall 1 ns ahead, 2.5 ns between phases)
+test edges-known {the later complement of phase 1 sets the gap} -body {
+    lassign [run_deck [file join $::cases edges_known.sp]] figures errors
+    list [llength $errors] [dict get $figures rise_lead_ns] [dict get $figures fall_lead_ns] \
+        [near [dict get $figures gap_ns] 2.2 0.01]
+} -result {0 0.5 1 1}
+
+test edges-phase2-late {the later complement of phase 2 sets the gap} -body {
+    near [figure edges_phase2_late gap_ns] 2.2 0.01
+} -result 1
+
+test edges-rise-early {ph2b falling 0.1 ns before ph2e rises reads -0.1 ns} -body {
+    near [figure edges_rise_early rise_lead_ns] -0.1 0.01
+} -result 1
+
+test edges-seln-early {selnb falling 0.1 ns before ph2e rises reads -0.1 ns} -body {
+    near [figure edges_seln_early rise_lead_ns] -0.1 0.01
+} -result 1
+
+test edges-fall-early {ph1b rising 0.1 ns before ph1e falls reads -0.1 ns} -body {
+    near [figure edges_fall_early fall_lead_ns] -0.1 0.01
+} -result 1
+
+test edges-seln-fall-early {selnb rising 0.1 ns before ph2e falls reads -0.1 ns} -body {
+    near [figure edges_seln_fall_early fall_lead_ns] -0.1 0.01
+} -result 1
+
+test edges-sel-late {selpb rising last in phase 2 sets the gap} -body {
+    near [figure edges_sel_late gap_ns] 1.8 0.01
+} -result 1
+
+test edges-seln-late {selnb rising later than selpb sets the gap} -body {
+    near [figure edges_seln_late gap_ns] 1.7 0.01
+} -result 1
+
+test edges-no-driver {a cell without ph2b gives errors and no figure} -body {
+    lassign [run_deck [file join $::cases edges_no_driver.sp]] figures errors
+    list [dict exists $figures rise_lead_ns] [expr {[llength $errors] > 0}]
+} -result {0 1}
+
 cleanupTests

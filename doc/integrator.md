@@ -1,0 +1,116 @@
+# Integrator
+
+The integrator is the fully differential switched-capacitor integrator of
+section 5.3 of *Components of a Vector Multiplier with A/D Conversion Using
+CMOS Mixed-Signal Techniques*, built around the OTA that Gomtra sizes
+(`doc/ota_sizing.md`). Its common-mode feedback is the switched-capacitor
+circuit of section 5.5.1 of the same thesis, on the OTA's PMOS load gates.
+Every part is a circuit of the kit's 5 V devices and MIM capacitors, and
+the cell holds no ideal element. The netlists are written by
+`cells/integrator_netlist.tcl` from the sizes file `cells/integrator_sizes.tcl`:
+
+| Cell | File | What |
+|---|---|---|
+| integrator | `cells/integrator.spice` | OTA, CMFB, capacitor arrays, switches and drivers |
+| cmfb | `cells/cmfb.spice` | Cc and Cr with their switches |
+| ota | `cells/ota.spice` | the telescopic OTA |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 5.5 V |
+| vinp, vinn | input | differential input, common mode VDD/2, full scale +/-VDD differential |
+| ph1, ph1e, ph2, ph2e | input | logic-level phases, 0 to VDD |
+| selp, seln | input | DAC selects, high only inside phase 2 |
+| outp, outn | output | integrator outputs, common mode at vcmo |
+| ibias | input | 25 uA into the tail mirror |
+| vb1, vb2 | input | cascode gates |
+| vb3 | input | PMOS load-gate bias that the CMFB refreshes from |
+| vcmi | input | input common mode of the OTA, set by the tail node |
+| vcmo | input | output common mode, 1.75 V + 0.5 (VDD - 3.0 V) |
+
+Until the bias generator exists, the benches make ibias, vb1 to vb3, vcmi
+and vcmo in `benches/ota_bias.inc` from replicas of the OTA's own devices.
+The vb3 replica is one load unit carrying its share of the tail current at
+its own VSG.
+
+## Operation
+
+In phase 1 the input is sampled on Cs, whose other plate is held at vcmi,
+and the DAC capacitor Cd is reset to vcmo. In phase 2 both capacitors are
+switched onto the summing node. Cs moves its input plate from the input to
+vcmo, and Cd moves its plate from vcmo to vdd or vss, as the selects say.
+The charge goes into Ci, so each phase 2 changes the differential output by
+
+    (Cs vin - Cd (Rp - Rn)) / Ci
+
+where Rp and Rn are the rails on the two sides' Cd. With selp high, the p
+side goes to vdd and the n side to vss, so the output moves down by
+Cd VDD / Ci. Cs = Cd = 0.25 pF and Ci = 1.25 pF per side, so full scale is
++/-VDD differential at the input and one step of the DAC is 0.2 VDD at the
+output.
+
+| Switch | Phase | Between | Device |
+|---|---|---|---|
+| s1 | ph1e | shared bottom plate of Cs and Cd, vcmi | NMOS |
+| s2 | ph2e | shared bottom plate, summing node | NMOS |
+| s3 | ph1 | Cs, input | transmission gate |
+| s4 | ph2 | Cs, vcmo | chosen by Gomtra |
+| s5 | ph1 | Cd, vcmo | chosen by Gomtra |
+| s6 | selp on side p, seln on side n | Cd, vdd | PMOS |
+| s7 | seln on side p, selp on side n | Cd, vss | NMOS |
+| c1, c2 | ph1 | Cr, vcmo and vb3 | chosen by Gomtra |
+| c3, c4 | ph2 | Cr, output and load gates | chosen by Gomtra |
+
+Cs and Cd share their bottom plate on each side, so two NMOS switches serve
+both capacitors. Bottom-plate sampling opens s1 with ph1e, 1 ns before the
+input switch opens, so the sampled charge does not depend on the input
+switch's charge injection.
+
+### Common-mode levels
+
+Both capacitors take vcmo as their reference: Cs in phase 2 and Cd in
+phase 1. The summing nodes float in phase 1, so their common mode is set by
+the charge the two capacitors bring each cycle. In steady state it settles
+at
+
+    vcmi + (Cs (vcmo - vin_cm) + Cd (VDD/2 - vcmo)) / (Cs + Cd)
+
+because the DAC's two rails average VDD/2. With Cs = Cd and the input's
+common mode at VDD/2, the two terms cancel and the summing nodes sit at vcmi
+at every supply. An input common mode that is off by d moves them by d/2.
+A reference at vcmi for Cs alone would put them at 2 vcmi - VDD/2, below
+ground at 5.5 V, and shorting the two Cs plates in phase 2 instead of a
+reference would leave their common mode with nothing to restore it.
+
+The plates meet vcmo at 1.75 V at 3.0 V, where an NMOS switch barely
+conducts (55 kohm for one 5/0.5 um finger at ss, -40 C) and a PMOS gives
+5.3 kohm. At 5.5 V, vcmo is 3.0 V and the PMOS gives 1.8 kohm. Gomtra picks
+the device from these curves over the whole grid.
+
+### Drivers and phase timing
+
+The NMOS gates take the phases from the pins, and one inverter per phase
+(ph1, ph2, selp, seln) makes the complement for the PMOS gates. Four
+inverters serve all the switches, so the transient cost stays with the
+switches themselves. The inverters are sized by Gomtra for an edge time
+constant of 0.15 ns into the PMOS gates they drive.
+
+The phases at the pins are those of `benches/phases.inc`, which the clock
+generator will have to give:
+
+| Phase | Rises (mid-edge) | Falls (mid-edge) |
+|---|---|---|
+| ph1e | 0 | 35.56 ns |
+| ph1 | 0.5 ns | 36.56 ns |
+| ph2e | 39.06 ns | 74.63 ns |
+| ph2 | 39.56 ns | 75.63 ns |
+
+The early phases rise 0.5 ns ahead of their phases, not with them. An NMOS
+on ph2 that takes Cd to vss starts to conduct at a gate voltage near 0.8 V,
+while the bottom-plate NMOS on the summing node, with its source near vcmi,
+needs about 2.3 V. With a common edge, the top plate would start to move
+while the bottom plate still floats, which is the kick of DR-15. The pins
+keep 2.5 ns between phases, so that 2 ns remain once the inverters have
+delayed the complements.

@@ -41,10 +41,16 @@ proc fingers {table name} {
     list $n $p
 }
 
+# Each finger gets the junctions of a folded unit's inner finger, as the
+# tables have them, because the plates that float between phases have
+# little else to ground.
 proc mos {name type drain gate source unit units} {
     set body [expr {$type eq "n" ? "vss" : "vdd"}]
-    format "X%s %s %s %s %s %s W=%g L=%g nf=1 m=%d" $name $drain $gate $source $body \
-        [model $type] [dict get $unit w] [dict get $unit l] $units
+    set w [dict get $unit w]
+    set area [expr {0.145 * $w}]
+    set perimeter [expr {$w + 0.29}]
+    format "X%s %s %s %s %s %s W=%g L=%g nf=1 m=%d AD=%g AS=%g PD=%g PS=%g" $name $drain $gate \
+        $source $body [model $type] $w [dict get $unit l] $units $area $area $perimeter $perimeter
 }
 
 # A switch is an NMOS on the phase, a PMOS on its complement, or both.
@@ -90,6 +96,12 @@ proc integrator {unit switches drivers capacitors input} {
         lappend lines [capacitor CS[string toupper $s] b$s ts$s $side [array_of $capacitors cs]]
         lappend lines [capacitor CD[string toupper $s] b$s td$s $side [array_of $capacitors cd]]
     }
+
+    # The plates bring up to 1 pC to vcmi and vcmo at each phase edge, and
+    # the references settle it from their own decoupling, not the bias.
+    lappend lines "" "* decoupling of the two common-mode references"
+    lappend lines [capacitor CVCMI vcmi vss $side [array_of $capacitors decouple]]
+    lappend lines [capacitor CVCMO vcmo vss $side [array_of $capacitors decouple]]
 
     lappend lines "" "* bottom plates: input common mode in phase 1, summing node in phase 2"
     foreach s {p n} {

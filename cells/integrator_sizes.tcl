@@ -19,5 +19,5 @@ set drivers {
     selp {n 1 p 2}
     seln {n 1 p 2}
 }
-set capacitors {unit 2.5e-13 side 11.03 cs 1 cd 1 ci 5}
+set capacitors {unit 2.5e-13 side 11.03 cs 1 cd 1 ci 5 decouple 8}
 set cmfb {unit 2.5e-14 side 3.39 cc 4 cr 1}

@@ -10,7 +10,8 @@ GENERATED := cells/ota.spice benches/ota_bias.inc
 LAYOUTS := build/gds/ota.gds
 CORNERS := tt ss ff sf fs
 TABLE_DIR := build/tables
-TABLES := $(CORNERS:%=$(TABLE_DIR)/%.done) $(TABLE_DIR)/widths.done
+TABLES := $(CORNERS:%=$(TABLE_DIR)/%.done) $(TABLE_DIR)/widths.done \
+	$(CORNERS:%=$(TABLE_DIR)/switch_%.done)
 
 .PHONY: all tables table-runs sizes netlists layouts typical accuracy study proof \
 	test unit-tests check-generated check clean
@@ -28,6 +29,11 @@ $(TABLE_DIR)/%.done: tables/sweep.sp tables/build.tcl tables/common.tcl
 	tclsh tables/build.tcl $* $(TABLE_DIR)
 	touch $@
 
+# switch tables, one worker per corner
+$(TABLE_DIR)/switch_%.done: tables/switch.sp tables/switch.tcl tables/build.tcl tables/common.tcl
+	tclsh tables/switch.tcl $* $(TABLE_DIR)
+	touch $@
+
 # the reader against direct operating points, 100 random biases per case,
 # and the second width against the unit width
 accuracy: tables
@@ -43,6 +49,7 @@ study:
 # them from a patched copy without sizing again.
 sizes: tables
 	tclsh gomtra/gomtra.tcl size design/ota.tcl
+	tclsh gomtra/gomtra.tcl switches design/integrator.tcl
 
 # netlists from the sizes
 netlists: $(GENERATED)
@@ -62,8 +69,10 @@ typical: netlists
 	signoff sim $(CONFIG) ota_ac --schematic --corner tt
 	signoff sim $(CONFIG) ota_step --schematic --corner tt
 
-# the sizer's predictions against ngspice on the schematic at every grid point
+# the sizer's predictions against ngspice on the schematic at every grid
+# point, and the switches' worst on-resistance against an operating point
 proof: netlists
+	tclsh gomtra/switch_proof.tcl
 	signoff sim $(CONFIG) ota_ac ota_op --schematic --at temp=-40,27,125 --at vdd=3.0,5.5 \
 		> build/proof_sim.log 2>&1 || { tail -20 build/proof_sim.log; exit 1; }
 	tclsh gomtra/proof.tcl cells/ota_predictions.csv build/signoff/sdm.sim.ota_ac+ota_op/spec
@@ -74,6 +83,9 @@ check-generated: tables
 	tclsh gomtra/gomtra.tcl size design/ota.tcl -out build/generated
 	cmp cells/ota_sizes.tcl build/generated/ota_sizes.tcl
 	cmp cells/ota_predictions.csv build/generated/ota_predictions.csv
+	tclsh gomtra/gomtra.tcl switches design/integrator.tcl -out build/generated
+	cmp cells/integrator_sizes.tcl build/generated/integrator_sizes.tcl
+	cmp cells/integrator_predictions.csv build/generated/integrator_predictions.csv
 	tclsh cells/ota_netlist.tcl cells/ota_sizes.tcl build/generated/ota.spice build/generated/ota_bias.inc
 	cmp cells/ota.spice build/generated/ota.spice
 	cmp benches/ota_bias.inc build/generated/ota_bias.inc

@@ -3,17 +3,19 @@
 #   tclsh gomtra/gomtra.tcl size design/ota.tcl ?-out cells? ?-tables build/tables?
 #       ?-points {NAME ...}? ?-pending signoff/pending?
 #   tclsh gomtra/gomtra.tcl predict design/ota.tcl SIZES.tcl OUT.csv ?-tables build/tables?
+#   tclsh gomtra/gomtra.tcl switches design/integrator.tcl ?-out cells? ?-tables build/tables?
+#       ?-points {NAME ...}? ?-pending signoff/pending?
 # predict writes the figures of sizes chosen elsewhere, by hand for example.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require gomtra
-source [file join $root gomtra sizer.tcl]
 source [file join $root tables common.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh gomtra/gomtra.tcl size INPUT ?-out DIR? ?-tables DIR? ?-points {NAME ...}? ?-pending FILE?"
     puts stderr "       tclsh gomtra/gomtra.tcl predict INPUT SIZES OUT ?-tables DIR?"
+    puts stderr "       tclsh gomtra/gomtra.tcl switches INPUT ?-out DIR? ?-tables DIR? ?-points {NAME ...}? ?-pending FILE?"
     exit 2
 }
 
@@ -83,7 +85,52 @@ proc predict_command {arguments} {
     return 0
 }
 
-set commands {size size_command predict predict_command}
+proc switches_command {arguments} {
+    global root
+    if {![llength $arguments] || [llength $arguments] % 2 == 0} {
+        usage
+    }
+    set options [dict create -out [file join $root cells] -tables [file join $root build tables] \
+        -points {} -pending [file join $root signoff pending]]
+    set input_path [lindex $arguments 0]
+    foreach {name value} [lrange $arguments 1 end] {
+        if {![dict exists $options $name]} {
+            puts stderr "gomtra: unknown option '$name'"
+            usage
+        }
+        dict set options $name $value
+    }
+
+    set started [clock milliseconds]
+    set input [gomtra::switches::read_input $input_path]
+    set points [gomtra::grid]
+    if {[dict get $options -points] ne ""} {
+        set points [lmap name [dict get $options -points] {
+            gomtra::sizer::find_point $points $name
+        }]
+    }
+    lassign [gomtra::switches::size $input [dict get $options -tables] $points] levels switches drivers
+
+    set shown [string map [list $root/ {}] [file normalize $input_path]]
+    set generator "gomtra/gomtra.tcl from $shown"
+    set block [dict get $input block]
+    set out [dict get $options -out]
+    file mkdir $out
+    write_text [file join $out ${block}_sizes.tcl] \
+        [gomtra::switches::sizes_text $input $switches $drivers $generator]
+    write_text [file join $out ${block}_predictions.csv] \
+        [gomtra::switches::predictions_text $points $levels $switches $drivers $generator]
+    set misses [gomtra::switches::report $input $switches $drivers stdout]
+    puts "gomtra: sized the switches of $block at [llength $points] grid points in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+
+    set left [gomtra::sizer::unexplained $input $misses [dict get $options -pending]]
+    foreach line $left {
+        puts stderr "gomtra: $line"
+    }
+    expr {[llength $left] ? 1 : 0}
+}
+
+set commands {size size_command predict predict_command switches switches_command}
 if {![dict exists $commands [lindex $argv 0]]} {
     usage
 }

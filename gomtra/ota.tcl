@@ -131,6 +131,37 @@ proc gomtra::ota::output_common_mode {design vdd} {
     expr {[dict get $reference at_3v0] + [dict get $reference slope] * ($vdd - 3.0)}
 }
 
+# vcmi, vb1 and vb2 from the one-unit replicas at the design current
+proc gomtra::ota::replicas {design point} {
+    set tables [tables $design $point]
+    set n [dict get $tables n]
+    set p [dict get $tables p]
+    set sizes [dict get $design sizes]
+    set targets [dict get $design targets]
+    set half [expr {[dict get $targets itail] / 2.0}]
+    set vtail [dict get $targets vtail]
+    set vpair [dict get $targets vpair]
+    set vload [dict get $targets vload]
+    foreach role {pair ncas pcas} {
+        set w_$role [width [dict get $sizes $role]]
+        set l_$role [dict get $sizes $role l]
+    }
+    dict create \
+        vcmi [expr {$vtail + [gate $n $l_pair [expr {$half / $w_pair}] diode $vtail 1.2]}] \
+        vb1 [expr {$vpair + [gate $n $l_ncas [expr {$half / $w_ncas}] diode $vpair 1.3]}] \
+        vb2 [expr {[dict get $point vdd] - $vload - [gate $p $l_pcas [expr {$half / $w_pcas}] diode $vload 1.3]}]
+}
+
+# The load gate level that carries the design current with the load drains
+# at vdd - vload (vb3, the CMFB's reference for the load gates)
+proc gomtra::ota::load_gate {design point} {
+    set p [dict get [tables $design $point] p]
+    set load [dict get $design sizes load]
+    set targets [dict get $design targets]
+    set density [expr {[dict get $targets itail] / 2.0 / [width $load]}]
+    expr {[dict get $point vdd] - [gate $p [dict get $load l] $density [dict get $targets vload] 0 1.2]}
+}
+
 # Operating point and figures at one grid point, as a dict of figures
 proc gomtra::ota::evaluate {design point} {
     stage "the device tables"
@@ -152,9 +183,8 @@ proc gomtra::ota::evaluate {design point} {
     stage "the mirror and the replicas' vcmi, vb1 and vb2"
     set half [expr {$itail / 2.0}]
     set vgs_mirror [gate $n $l_tail [expr {$ibias / $w_mirror}] diode 0 0.9]
-    set vcmi [expr {$vtail + [gate $n $l_pair [expr {$half / $w_pair}] diode $vtail 1.2]}]
-    set vb1 [expr {$vpair + [gate $n $l_ncas [expr {$half / $w_ncas}] diode $vpair 1.3]}]
-    set vb2 [expr {$vdd - $vload - [gate $p $l_pcas [expr {$half / $w_pcas}] diode $vload 1.3]}]
+    set levels [replicas $design $point]
+    dict with levels {}
 
     # the OTA at balanced outputs; the nodes settle in a few passes
     stage "the operating point and margins"

@@ -1,0 +1,48 @@
+# Switches, drivers and capacitors of the integrator and its CMFB:
+# requirements and choices that Gomtra sizes from
+# (tclsh gomtra/gomtra.tcl switches design/integrator.tcl)
+
+set block integrator
+set kit sky130A
+set devices {n nfet_g5v0d10v5 p pfet_g5v0d10v5}
+
+# the OTA whose replicas give vcmi and vb3, and whose reference gives vcmo
+set ota {input design/ota.tcl sizes cells/ota_sizes.tcl}
+
+# one switch finger, the device that the switch tables measure
+set unit {w 5 l 0.5}
+
+# unit MIM cells and their counts per side
+set capacitors {unit 0.25e-12 cs 1 cd 1 ci 5}
+set cmfb {unit 25e-15 cc 4 cr 1}
+
+# each switch's worst on-resistance times the capacitance it moves, at most
+# this share of the settling row
+set settle {max_ns 30 share 0.02}
+
+# most fingers of one device in a switch or a driver
+set most 16
+
+# One inverter per complemented phase. Its edge time constant is the
+# on-resistance at full gate drive times the PMOS gates it drives.
+set drivers {phases {ph1 ph2 selp seln} edge_ns 0.15}
+
+# Per side: phase (or the phases of sides p and n), capacitors moved and the
+# node's voltage range. ph1e and ph2e have no driver, so s1 and s2 can only
+# be NMOS. c3 spans half the 0.341 VDD differential swing.
+set switches {
+    s1 {phase ph1e moves {cs cd} node {level vcmi}}
+    s2 {phase ph2e moves {cs cd} node {level vcmi spread 0.25}}
+    s3 {phase ph1 moves cs node {level rails}}
+    s4 {phase ph2 moves cs node {level vcmo}}
+    s5 {phase ph1 moves cd node {level vcmo}}
+    s6 {phase {selp seln} moves cd node {level vdd}}
+    s7 {phase {seln selp} moves cd node {level vss}}
+    c1 {phase ph1 moves cr node {level vcmo}}
+    c2 {phase ph1 moves cr node {level vb3}}
+    c3 {phase ph2 moves cr node {level vcmo spread_vdd 0.1705}}
+    c4 {phase ph2 moves cr node {level vb3 spread 0.1}}
+}
+
+# switches and drivers allowed to stand unmet, each with its pending row
+set known_misses {}

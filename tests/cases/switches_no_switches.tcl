@@ -1,0 +1,2 @@
+# Test input override: no switch list
+unset switches

@@ -1,0 +1,2 @@
+# Test input override: a kit that is not on this machine
+set kit nokit

@@ -23,6 +23,10 @@ size design/ota.tcl`) and writes `cells/ota_sizes.tcl` and
 `cells/ota_predictions.csv`. The netlist and layout generators read the
 sizes file, and `make proof` compares the predictions with ngspice at every
 grid point. `doc/ota_sizing.md` describes the sizer and its results.
+`make sizes` also sizes the integrator's switches and their drivers
+(`tclsh gomtra/gomtra.tcl switches design/integrator.tcl`, writing
+`cells/integrator_sizes.tcl` and `cells/integrator_predictions.csv`), as
+`doc/switch_sizing.md` describes.
 
 ## Tools
 
@@ -45,7 +49,7 @@ and fault that is not built or not met yet.
 
 | Folder | Contents |
 |---|---|
-| gomtra/ | the Tcl package: device-table reader, the OTA sizer, its command line and its proof |
+| gomtra/ | the Tcl package: device-table reader, the OTA sizer, the switch sizing, their command line and proofs |
 | tables/ | ngspice sweeps of the devices and resistors, and their checks |
 | design/ | sizing inputs: requirements and choices, one file per block |
 | cells/ | generated sizes, predictions and SPICE subcircuits, and the netlist generator |

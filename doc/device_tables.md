@@ -178,3 +178,33 @@ triples at L = 1 and 4 um, and the PMOS needs 75 to 80 mV more VGS. So the
 sizer must count devices in 5 um fingers, the width these tables hold. The
 OTA's present layout folds its units into 5, 7.5 and 9 um fingers; the error
 between 5 and 9 um is not measured here.
+
+## Switch tables
+
+A switch works at small VDS with its body at a rail, so its VSB runs up to
+the supply, far past the 1 V of the tables above. `tables/switch.tcl CORNER`
+therefore writes a second, smaller set from `tables/switch.sp`: one finger of
+each device at L = 0.5 um, the same 5 um finger with the same diffusion,
+model files and ngspice settings, swept over VGS and VSB from 0 to 5.5 V in
+50 mV steps at VDS = 25 mV and the three temperatures, in one ngspice process
+per corner. The 3.0 V table holds the rows of the same sweep inside 3.0 V, and
+the test table-overlap in `tests/switches.test` compares them as text. The
+files are named like `switch_nfet_g5v0d10v5_ss_t-40_v3.tbl.xz`.
+
+| Column | Unit | Meaning |
+|---|---|---|
+| VGS, VSB | V | for the PMOS, VSG and VBS |
+| G_W | S/um | ID / (25 mV W), the conductance the switch shows with 25 mV across it |
+| CGG_W | F/um | cgg + cgso + cgdo + cgbo, as above |
+
+The 60 files take 2.7 MB. One corner took 4.0 s on one core, and the five
+corners 19.9 s of CPU (`make table-runs JOBS=3` with only the switch tables
+missing). `make tables` runs them as five more workers.
+
+`gomtra::switch_table` reads a table with the same checks as the reader
+above, and `gomtra::switch_look_up HANDLE G_W VGS VSB` interpolates it: a
+cubic along VGS on the four nearest VSB rows, then a cubic across them, with
+G_W taken as a logarithm because it falls by decades below threshold. On an
+NMOS or a PMOS alone the reading lands within 0.1 % of a direct ngspice
+operating point at the grid points where the switch sizing binds
+(`doc/switch_sizing.md`).

@@ -1,0 +1,172 @@
+# Switch sizing by Gomtra
+
+The integrator's switches, the CMFB's switches and the inverters that drive
+the PMOS gates are sized by Gomtra from `design/integrator.tcl`. `make sizes`
+runs
+
+    tclsh gomtra/gomtra.tcl switches design/integrator.tcl
+
+which writes `cells/integrator_sizes.tcl` (the counts of unit fingers that
+`cells/integrator_netlist.tcl` reads, and the capacitor arrays) and
+`cells/integrator_predictions.csv` (grid point, figure, value). CI sizes again
+into `build/generated` and compares both files with the committed copies.
+The switches are described in the issue's interface: s1 to s7 per side of
+the integrator and c1 to c4 per side of the CMFB.
+
+## The rule
+
+Each switch must charge the capacitance it moves with a time constant of at
+most 2 % of the 30 ns settling row, 0.6 ns, at every grid point and at every
+voltage its node takes there. The time constant is the worst on-resistance
+over the node's range times the capacitance at the point's capacitor corner.
+With n NMOS and p PMOS fingers at a node voltage v, the on-resistance is
+
+    R(v) = 1 / (n gn(v) + p gp(v))
+
+where gn is one NMOS finger with VGS = VDD - v and VSB = v, and gp one PMOS
+finger with VSG = v and VBS = VDD - v, both read from the switch tables at
+VDS = 25 mV (`doc/device_tables.md`). Each device's source is taken at the
+node. The range is sampled every 10 mV.
+
+The drivers have their own rule: one inverter per complemented phase, whose
+edge time constant is at most 0.15 ns. The load is the PMOS gates on that
+phase on both sides, each at its on-state cgg (VSG = VDD, VBS = 0), and the
+inverter's resistance is that of its devices at full gate drive (VGS = VDD,
+VSB = 0, small VDS). The NMOS count sets the falling edge, which turns the
+PMOS switches on, and the PMOS count the rising edge.
+
+## The sizing input
+
+| Entry | Value | Meaning |
+|---|---|---|
+| unit | W 5 um, L 0.5 um, one finger | the device that the switch tables measure |
+| capacitors | unit 0.25 pF MIM; cs 1, cd 1, ci 5 units per side | integrator arrays |
+| cmfb | unit 25 fF MIM; cc 4, cr 1 units per side | CMFB arrays |
+| settle | 30 ns, share 0.02 | 0.6 ns per switch |
+| drivers | ph1, ph2, selp, seln; 0.15 ns | inverters and their edge |
+| most | 16 | most fingers of one device in a switch or a driver |
+| ota | design/ota.tcl, cells/ota_sizes.tcl | the OTA whose replicas give vcmi and vb3 |
+| known_misses | none | switches or drivers allowed to stand unmet, each with its pending row |
+
+The node levels come from the OTA. vcmi is the pair replica's gate
+(`gomtra::ota::replicas`, the same one the OTA's own predictions use), vcmo is
+1.75 V + 0.5 (VDD - 3.0 V), and vb3 is the load gate that carries the design
+current (itail / 2) with the load drains at VDD - vload
+(`gomtra::ota::load_gate`). At tt, 27 C, vb3 is 1.79 V at 3.0 V.
+
+| Switch | Phase | Moves | Node range |
+|---|---|---|---|
+| s1 | ph1e | cs + cd | vcmi |
+| s2 | ph2e | cs + cd | vcmi +/- 0.25 V |
+| s3 | ph1 | cs | 0 to VDD |
+| s4 | ph2 | cs | vcmo |
+| s5 | ph1 | cd | vcmo |
+| s6 | selp on side p, seln on side n | cd | VDD |
+| s7 | seln on side p, selp on side n | cd | 0 |
+| c1 | ph1 | cr | vcmo |
+| c2 | ph1 | cr | vb3 |
+| c3 | ph2 | cr | vcmo +/- 0.1705 VDD, half the differential swing |
+| c4 | ph2 | cr | vb3 +/- 0.1 V |
+
+## How a switch is chosen
+
+For each switch Gomtra tries every finger total from one upward. Within a
+total, one device comes before two, the NMOS before the PMOS, and a
+transmission gate with fewer PMOS fingers before one with more, because every
+PMOS gate loads a driver. The first candidate that meets the rule at every
+point wins, and Gomtra prints it with the point and node voltage where its
+time constant is largest. A PMOS is only allowed where every phase of the
+switch has a driver. ph1e and ph2e have none, so s1 and s2 can only be NMOS.
+
+If no candidate up to 16 fingers per device meets the rule, the allowed
+switch of 16 fingers with the least worst time constant is written, and the
+miss is marked in the predictions (`POINT,miss.s2.tau_ns,VALUE`). The command
+then exits 1 unless `known_misses` names the switch with a reason that stands
+in `signoff/pending`, as for the OTA.
+
+Errors stop the command with one line that names the input and, where there
+is one, the grid point: an unknown device or kit, a missing switch table, a
+garbled row, a node range outside the rails, and a garbled or missing entry
+of the sizing input.
+
+## Results
+
+These figures are from the run that wrote the committed
+`cells/integrator_sizes.tcl` and `cells/integrator_predictions.csv`
+(`tclsh gomtra/gomtra.tcl switches design/integrator.tcl`, 42 points in
+50.2 s on one core, most of it reading the OTA's tables for vcmi and vb3).
+
+| Switch | Kind | n | p | Worst R (ohm) | Worst tau (ns) | At | Node (V) |
+|---|---|---|---|---|---|---|---|
+| s1 | NMOS | 2 | 0 | 1293 | 0.565 | fs_cold_low, -40 C, 3.0 V | 1.513 |
+| s2 | NMOS, missed | 16 | 0 | 20382 | 8.916 | fs_cold_low, -40 C, 3.0 V | 1.763 |
+| s3 | transmission gate | 1 | 3 | 2009 | 0.570 | ss_cold_low, -40 C, 3.0 V | 1.680 |
+| s4 | PMOS | 0 | 4 | 1600 | 0.454 | sf_hot_high, -40 C, 3.0 V | 1.750 |
+| s5 | PMOS | 0 | 4 | 1600 | 0.454 | sf_hot_high, -40 C, 3.0 V | 1.750 |
+| s6 | PMOS | 0 | 1 | 2002 | 0.567 | ss_cold_low, 125 C, 3.0 V | 3.000 |
+| s7 | NMOS | 1 | 0 | 656 | 0.186 | ss_cold_low, 125 C, 3.0 V | 0.000 |
+| c1 | PMOS | 0 | 1 | 6400 | 0.189 | sf_hot_high, -40 C, 3.0 V | 1.750 |
+| c2 | PMOS | 0 | 1 | 14877 | 0.438 | sf_hot_high, -40 C, 3.0 V | 1.605 |
+| c3 | transmission gate | 1 | 1 | 5197 | 0.153 | ss_cold_low, -40 C, 3.0 V | 1.745 |
+| c4 | transmission gate | 1 | 1 | 5196 | 0.153 | ss_cold_low, -40 C, 3.0 V | 1.747 |
+
+| Driver | PMOS fingers driven | n | p | Fall tau (ns) | At | Rise tau (ns) | At |
+|---|---|---|---|---|---|---|---|
+| ph1 | 18 | 1 | 2 | 0.094 | fs_cold_low, 125 C, 3.0 V | 0.142 | ss_cold_low, 125 C, 3.0 V |
+| ph2 | 12 | 1 | 2 | 0.062 | fs_cold_low, 125 C, 3.0 V | 0.094 | ss_cold_low, 125 C, 3.0 V |
+| selp | 1 | 1 | 1 | 0.005 | fs_cold_low, 125 C, 3.0 V | 0.016 | ss_cold_low, 125 C, 3.0 V |
+| seln | 1 | 1 | 1 | 0.005 | fs_cold_low, 125 C, 3.0 V | 0.016 | ss_cold_low, 125 C, 3.0 V |
+
+Every switch binds at 3.0 V, where the gate drive is smallest. The nodes
+near the middle of the 3.0 V supply (vcmi, vcmo, vb3) are where neither
+device is far above its threshold once body effect is in: at ss, -40 C an
+NMOS finger with its source at 1.7 V conducts about a fortieth of what it
+does with its source at ground.
+
+s2 is missed. Its node reaches vcmi + 0.25 V, 1.763 V at fs, -40 C, 3.0 V,
+where an NMOS with its gate at 3.0 V is barely on, and 16 fingers give
+8.9 ns against 0.6 ns. A PMOS would fix it but needs a complement of ph2e,
+which has no driver. In a one-off run of the same input with ph2e added to
+the driver phases (not committed), s2 became a transmission gate of 2 NMOS
+and 6 PMOS fingers, 1005 ohm and 0.570 ns at ss_cold_low, -40 C, 3.0 V,
+1.682 V, and its driver 1 NMOS and 2 PMOS fingers. Whether ph2e gets a driver,
+or s2 stands as a known miss, is a design decision that is open.
+
+## Proof
+
+`gomtra/switch_proof.tcl` (part of `make proof`) takes the grid point where
+a switch's predicted on-resistance is greatest, writes a deck with that
+corner's models and temperature, the switch's fingers, the gates at the
+rails and the node at its voltage, and reads the resistance from an
+operating point with 25 mV across the switch. It fails beyond 20 % and on a
+deck that prints no result. The run on the committed outputs gave:
+
+| Switch | At | Node (V) | Predicted (ohm) | ngspice (ohm) | Error |
+|---|---|---|---|---|---|
+| s3, n 1 p 3 | ss_cold_low, -40 C, 3.0 V | 1.680 | 2009 | 1841 | +9.1 % |
+| s1, n 2 p 0 | fs_cold_low, -40 C, 3.0 V | 1.513 | 1293 | 1292 | +0.0 % |
+
+The transmission gate reads 9 % high for a reason other than the tables. In
+the deck the other terminal is 25 mV above the node, so the PMOS has its
+source there and 25 mV more gate drive than the prediction gives it. With the
+25 mV below the node instead, the NMOS gains it, and ngspice reads 1822 ohm,
+and with 1 mV across the gate it reads 1866 ohm (one-off edits of the
+proof's deck, not committed). The prediction is therefore
+conservative by 7 to 10 % for a transmission gate near its weakest point. For
+a single device the proof places the 25 mV so that its source sits at the
+node, as in the tables. A one-off run of the same script on the other
+switches (`-switches "s2 s4 s5 s6 s7 c1 c2 c3 c4"`) gave s2, s4, s5, s6, s7,
+c1 and c2 within 0.1 % and c3 and c4, both transmission gates, at +7.7 % and
++7.6 %.
+
+## Limits
+
+- The rule reads each device at 25 mV across it. A switch carries more at
+  the start of a phase, where its resistance differs, and the rule does not
+  model that part of the transient, only the time constant near the end.
+- The drivers' rule counts only the PMOS gates. The inverter's own drain
+  junctions and the wiring are left out, and an inverter leaves triode during
+  its edge, so the real edges are slower than the figures above. Driver
+  delay against the phase edges (DR-15) is left to the benches.
+- s2 is missed (above), so `make sizes` and `make check-generated` stop at
+  the switch sizing until that is decided.

@@ -7,9 +7,9 @@ Xdut vdd vss vinp vinn ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 v
 Vinp vinp 0 {vdd / 2}
 Vinn vinn 0 {vdd / 2}
 
-* selp in the second cycle's phase 2, seln in the third, timed as ph2
-Vselp selp 0 pulse(0 {vdd} {1.5 * period + lead} {edge} {edge} {main_width} {2 * period})
-Vseln seln 0 pulse(0 {vdd} {2.5 * period + lead} {edge} {edge} {main_width} {2 * period})
+* selp in the second cycle's DAC window, seln in the third
+Vselp selp 0 pulse(0 {vdd} {1.5 * period + lead + dac_lag} {edge} {edge} {main_width - dac_lag} {2 * period})
+Vseln seln 0 pulse(0 {vdd} {2.5 * period + lead + dac_lag} {edge} {edge} {main_width - dac_lag} {2 * period})
 
 .control
 tran 50p 240n 0 50p

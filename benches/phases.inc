@@ -5,7 +5,11 @@
 * NMOS on the summing node, so a common rising edge would let the top plate
 * move first. The pins keep 2.5 ns between one phase's last edge and the
 * next one's first, so that 2 ns remain after the drivers' inverter.
-.param period = {1 / 12.8meg} edge = 0.5n gap = 2.5n lead = 0.5n lag = 1n
+*
+* The DAC control raises selp or seln inside the window dacwin, which opens
+* 4 ns after ph2 and closes with it. At 5.5 V, Cs and Cd stepping together
+* would take the summing node below ground before the OTA can slew.
+.param period = {1 / 12.8meg} edge = 0.5n gap = 2.5n lead = 0.5n lag = 1n dac_lag = 4n
 .param early_high = {period / 2 - gap - lag}
 .param early_width = {early_high - edge}
 .param main_width = {early_high + lag - lead - edge}
@@ -13,3 +17,4 @@ Vph1e ph1e 0 pulse(0 {vdd} 0 {edge} {edge} {early_width} {period})
 Vph1 ph1 0 pulse(0 {vdd} {lead} {edge} {edge} {main_width} {period})
 Vph2e ph2e 0 pulse(0 {vdd} {period / 2} {edge} {edge} {early_width} {period})
 Vph2 ph2 0 pulse(0 {vdd} {period / 2 + lead} {edge} {edge} {main_width} {period})
+Vdacwin dacwin 0 pulse(0 {vdd} {period / 2 + lead + dac_lag} {edge} {edge} {main_width - dac_lag} {period})

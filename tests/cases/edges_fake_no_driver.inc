@@ -4,14 +4,14 @@
 .param vdd = 3.0
 .include ../../benches/phases.inc
 Vsupply vdd 0 {vdd}
-Vselp selp 0 pulse(0 {vdd} {1.5 * period + lead} {edge} {edge} {main_width} {2 * period})
-Vseln seln 0 pulse(0 {vdd} {2.5 * period + lead} {edge} {edge} {main_width} {2 * period})
+Vselp selp 0 pulse(0 {vdd} {1.5 * period + lead + dac_lag} {edge} {edge} {main_width - dac_lag} {2 * period})
+Vseln seln 0 pulse(0 {vdd} {2.5 * period + lead + dac_lag} {edge} {edge} {main_width - dac_lag} {2 * period})
 Xdut vdd integrator_stand_in
 .subckt integrator_stand_in vdd
 Vph1b ph1b 0 pulse({vdd} 0 {lead + d1} {edge} {edge} {main_width} {period})
 * no ph2b
-Vselpb selpb 0 pulse({vdd} 0 {1.5 * period + lead + ds} {edge} {edge} {main_width} {2 * period})
-Vselnb selnb 0 pulse({vdd} 0 {2.5 * period + lead + dn} {edge} {edge} {main_width} {2 * period})
+Vselpb selpb 0 pulse({vdd} 0 {1.5 * period + lead + dac_lag + ds} {edge} {edge} {main_width - dac_lag} {2 * period})
+Vselnb selnb 0 pulse({vdd} 0 {2.5 * period + lead + dac_lag + dn} {edge} {edge} {main_width - dac_lag} {2 * period})
 .ends
 .control
 tran 20p 240n 0 20p

@@ -1,0 +1,2 @@
+# Test input override: s2 sized over vcmi +/- 0.25 V, where an NMOS alone cannot meet the rule
+dict set switches s2 node {level vcmi spread 0.25}

@@ -5,6 +5,8 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/sdm.toml
 JOBS ?= $(shell nproc)
+empty :=
+space := $(empty) $(empty)
 
 GENERATED := cells/ota.spice benches/ota_bias.inc cells/integrator.spice cells/cmfb.spice
 LAYOUTS := build/gds/ota.gds
@@ -14,7 +16,7 @@ TABLES := $(CORNERS:%=$(TABLE_DIR)/%.done) $(TABLE_DIR)/widths.done \
 	$(CORNERS:%=$(TABLE_DIR)/switch_%.done)
 
 .PHONY: all tables table-runs sizes netlists layouts typical accuracy study proof \
-	test unit-tests check-generated check clean
+	integrator test unit-tests check-generated check clean
 
 all: tables sizes netlists layouts typical
 
@@ -80,6 +82,16 @@ proof: netlists
 		> build/proof_sim.log 2>&1 || { tail -20 build/proof_sim.log; exit 1; }
 	tclsh gomtra/proof.tcl cells/ota_predictions.csv build/signoff/sdm.sim.ota_ac+ota_op/spec
 
+# the integrator's rows on the schematic over the grid, until its layout
+# lets signoff judge them
+INTEGRATOR_BENCHES := int_edges
+integrator: netlists
+	signoff sim signoff/integrator.toml $(INTEGRATOR_BENCHES) --schematic \
+		--at temp=-40,27,125 --at vdd=3.0,5.5 > build/integrator_sim.log 2>&1 \
+		|| { tail -20 build/integrator_sim.log; exit 1; }
+	tclsh benches/schematic_rows.tcl signoff/integrator.toml \
+		build/signoff/integrator.sim.$(subst $(space),+,$(strip $(INTEGRATOR_BENCHES)))/spec/values.csv
+
 # committed generated files must equal a fresh build
 check-generated: tables
 	mkdir -p build/generated
@@ -107,7 +119,7 @@ unit-tests: tables
 
 test: check-generated unit-tests
 
-check: test layouts proof
+check: test layouts proof integrator
 	signoff run $(CONFIG)
 
 clean:

@@ -1,0 +1,205 @@
+#!/usr/bin/env tclsh
+# Rows of a cell that has no layout yet, held on the schematic over the grid
+#
+#   signoff sim signoff/integrator.toml BENCH... --schematic --at temp=-40,27,125 --at vdd=3.0,5.5
+#   tclsh benches/schematic_rows.tcl signoff/integrator.toml build/signoff/integrator.sim.BENCHES/spec/values.csv
+#
+#   tclsh benches/schematic_rows.tcl [--points FILE | --limits FILE] ROWS.toml VALUES.csv
+#
+# Every [[spec]] row of ROWS.toml that is not included from another file
+# must have a number at every grid point and meet its min and max there.
+# Any failure exits 1.
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] gomtra proof.tcl]
+
+namespace eval rows {
+    variable keys {name figure min max unit about at}
+}
+
+proc rows::fail {message} {
+    return -code error -errorcode {ROWS} $message
+}
+
+proc rows::read_file {path what} {
+    if {[catch {open $path} channel]} {
+        fail "can't read $what: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The rows a file adds itself, each a dict of name, figure, min and max
+proc rows::rows {path} {
+    variable keys
+    set rows {}
+    set inside 0
+    set number 0
+    foreach line [split [read_file $path rows] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            set inside [expr {$line eq {[[spec]]}}]
+            if {$inside} {
+                lappend rows {}
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key value]} {
+            fail "$path:$number: can't read '$line'"
+        }
+        if {$key ni $keys} {
+            fail "$path:$number: a row key this check does not know: $key"
+        }
+        if {$key in {name figure}} {
+            if {![regexp {^"([A-Za-z0-9_.]+)"$} $value -> value]} {
+                fail "$path:$number: $key must be a quoted name, not $value"
+            }
+        } elseif {$key in {min max}} {
+            if {![regexp $proof::number $value]} {
+                fail "$path:$number: $key must be a number, not $value"
+            }
+        } else {
+            continue
+        }
+        set row [lindex $rows end]
+        dict set row $key $value
+        lset rows end $row
+    }
+    if {[llength $rows] == 0} {
+        fail "$path holds no \[\[spec\]\]"
+    }
+    foreach row $rows {
+        if {![dict exists $row name] || ![dict exists $row figure]} {
+            fail "$path has a row without a name or a figure"
+        }
+        if {![dict exists $row min] && ![dict exists $row max]} {
+            fail "$path: row [dict get $row name] has no limit"
+        }
+    }
+    return $rows
+}
+
+# values by row and point from signoff's values.csv
+proc rows::values {path} {
+    set lines [split [string trimright [read_file $path values] \n] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "$path does not start with signoff's header"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            fail "$path:$number: can't read '$line'"
+        }
+        lassign $fields row where value
+        if {![regexp $proof::number $value]} {
+            fail "$path:$number: $row at $where is not a number ('$value')"
+        }
+        if {[dict exists $values $row $where]} {
+            fail "$path:$number: $row at $where is given twice"
+        }
+        dict set values $row $where $value
+    }
+    return $values
+}
+
+# each row's worst point and its failures
+proc rows::judge {rows values points} {
+    set lines {}
+    set failures {}
+    foreach row $rows {
+        set name [dict get $row name]
+        set worst {}
+        foreach point $points {
+            if {![dict exists $values $name $point]} {
+                lappend failures "$name has no value at $point"
+                continue
+            }
+            set value [dict get $values $name $point]
+            set short 0.0
+            if {[dict exists $row min]} {
+                set short [expr {max($short, [dict get $row min] - $value)}]
+            }
+            if {[dict exists $row max]} {
+                set short [expr {max($short, $value - [dict get $row max])}]
+            }
+            if {$short > 0} {
+                lappend failures "$name is $value at $point, past its limit"
+            }
+            set margin [expr {[dict exists $row min] ? $value - [dict get $row min] : Inf}]
+            if {[dict exists $row max]} {
+                set margin [expr {min($margin, [dict get $row max] - $value)}]
+            }
+            if {$worst eq {} || $margin < [lindex $worst 0]} {
+                set worst [list $margin $value $point]
+            }
+        }
+        if {$worst ne {}} {
+            lassign $worst margin value point
+            set limits {}
+            foreach key {min max} {
+                if {[dict exists $row $key]} {
+                    lappend limits "$key [dict get $row $key]"
+                }
+            }
+            lappend lines [format "%-16s worst %-10s at %-36s (%s)" $name $value $point [join $limits ", "]]
+        }
+    }
+    list $lines $failures
+}
+
+proc rows::main {arguments} {
+    set options {}
+    while {[string match --* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option value]
+        if {$option ni {--points --limits}} {
+            puts "usage: tclsh benches/schematic_rows.tcl \[--points FILE | --limits FILE\] ROWS.toml VALUES.csv"
+            return 2
+        }
+        dict set options $option $value
+    }
+    if {[llength $arguments] != 2} {
+        puts "usage: tclsh benches/schematic_rows.tcl \[--points FILE | --limits FILE\] ROWS.toml VALUES.csv"
+        return 2
+    }
+    lassign $arguments rows_path values_path
+    if {[catch {
+        if {[dict exists $options --points]} {
+            set points [proof::listed_points [dict get $options --points]]
+        } elseif {[dict exists $options --limits]} {
+            set points [proof::grid [dict get $options --limits]]
+        } else {
+            set points [proof::grid $proof::limits]
+        }
+        set rows [rows $rows_path]
+        set values [values $values_path]
+    } message]} {
+        puts "FAIL: $message"
+        puts "rows: failed, the input can't be read"
+        return 1
+    }
+    lassign [judge $rows $values $points] lines failures
+    puts [join $lines \n]
+    foreach failure $failures {
+        puts "FAIL: $failure"
+    }
+    if {[llength $failures] > 0} {
+        puts "rows: failed, [llength $failures] failures at [llength $points] points"
+        return 1
+    }
+    puts "rows: [llength $rows] rows met on the schematic at [llength $points] points"
+    return 0
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    exit [rows::main $argv]
+}

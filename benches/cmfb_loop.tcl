@@ -29,7 +29,7 @@ namespace eval cmfb_loop {
 
     # AC run: pins and sweep
     variable pin_inductance 1e9
-    variable pin_current_limit 1e-8
+    variable pin_current_limit 1e-9
     variable sweep_start 1e3
     variable sweep_stop 1e10
     variable sweep_points 40

@@ -425,13 +425,13 @@ test columns-missing {a missing file fails} -body {
 
 # logs and pin currents
 
-test log-pins {pin currents, one just inside 10 nA} -body {
+test log-pins {pin currents, one just inside 1 nA} -body {
     cmfb_loop::pin_currents [cmfb_loop::check_log [case cmfb_ac.log]]
-} -result {outp -1.107492704e-10 outn 8.6184933539e-11 inp -9.990000000e-09 inn -8.159285940e-12 cm 7.3197639493e-12}
+} -result {outp -1.107492704e-10 outn 8.6184933539e-11 inp -9.990000000e-10 inn -8.159285940e-12 cm 7.3197639493e-12}
 
 foreach {name message} {
-    pin_over     {the pin on inp carries -1e-08 A*}
-    pin_over_positive {the pin on outp carries 1e-08 A*}
+    pin_over     {the pin on inp carries -1e-09 A*}
+    pin_over_positive {the pin on outp carries 1e-09 A*}
     pin_missing  {*no current for the pin on cm}
     pin_garbled  {*no current for the pin on outn}
     no_hsa       {*did not run with ngbehavior=hsa}

@@ -13,7 +13,7 @@ TABLE_DIR := build/tables
 TABLES := $(CORNERS:%=$(TABLE_DIR)/%.done) $(TABLE_DIR)/widths.done
 
 .PHONY: all tables table-runs sizes netlists layouts typical accuracy study proof \
-	test unit-tests check-generated check clean
+	cost test unit-tests check-generated check clean
 
 all: tables sizes netlists layouts typical
 
@@ -70,6 +70,11 @@ proof: netlists
 	signoff sim $(CONFIG) ota_ac ota_op --schematic --at temp=-40,27,125 --at vdd=3.0,5.5 \
 		> build/proof_sim.log 2>&1 || { tail -20 build/proof_sim.log; exit 1; }
 	tclsh gomtra/proof.tcl cells/ota_predictions.csv build/signoff/sdm.sim.ota_ac+ota_op/spec
+
+# the integrator's transient cost in an ideal loop under each option set,
+# one run at a time; outside CI
+cost: netlists
+	tclsh benches/int_cost.tcl build/cost
 
 # committed generated files must equal a fresh build
 check-generated: tables

@@ -89,4 +89,66 @@ test swing-no-output {a deck without the output node gives errors and no figure}
     list [dict exists $figures gain_swing_db] [expr {[llength $errors] > 0}]
 } -result {0 1}
 
+# summing-node and bottom-plate extremes at 5.5 V
+proc no_figure {case names} {
+    lassign [run_deck [file join $::cases $case.sp]] figures errors
+    set found {}
+    foreach name $names {
+        lappend found [dict exists $figures $name]
+    }
+    list {*}$found [expr {[llength $errors] > 0}]
+}
+
+test vsum-known-low {lowest in the window; an earlier dip to -1 V is left out} -body {
+    near [figure vsum_known vsum_min] 0.25 1e-6
+} -result 1
+
+test vsum-known-room {room under VDD of the highest node} -body {
+    near [figure vsum_known vsum_room] 0.3 1e-6
+} -result 1
+
+test vsum-low-past {1 mV below ground reads negative} -body {
+    near [figure vsum_just_past vsum_min] -0.001 1e-6
+} -result 1
+
+test vsum-room-past {1 mV above VDD reads negative room} -body {
+    near [figure vsum_just_past vsum_room] -0.001 1e-6
+} -result 1
+
+test vsum-low-inside {1 mV above ground reads positive} -body {
+    near [figure vsum_just_inside vsum_min] 0.001 1e-6
+} -result 1
+
+test vsum-room-inside {1 mV below VDD reads positive room} -body {
+    near [figure vsum_just_inside vsum_room] 0.001 1e-6
+} -result 1
+
+test vsum-low-first-run {lowest on a summing node in the first of two runs} -body {
+    near [figure vsum_order_a vsum_min] 0.1 1e-6
+} -result 1
+
+test vsum-room-second-run {highest on a summing node in the second run} -body {
+    near [figure vsum_order_a vsum_room] 0.2 1e-6
+} -result 1
+
+test vsum-low-second-run {lowest on a bottom plate in the second run} -body {
+    near [figure vsum_order_b vsum_min] 0.1 1e-6
+} -result 1
+
+test vsum-room-first-run {highest on a summing node in the first run} -body {
+    near [figure vsum_order_b vsum_room] 0.2 1e-6
+} -result 1
+
+test vsum-no-output {a deck without a bottom plate gives errors and no figure} -body {
+    no_figure vsum_no_output {vsum_min vsum_room}
+} -result {0 0 1}
+
+test vsum-short-run {a run that stops short gives errors and no figure} -body {
+    no_figure vsum_short_run {vsum_min vsum_room}
+} -result {0 0 1}
+
+test vsum-no-runs {a deck that lists no runs gives errors and no figure} -body {
+    no_figure vsum_no_runs {vsum_min vsum_room}
+} -result {0 0 1}
+
 cleanupTests

@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# Transient cost of benches/int_cost.sp at tt on the schematic, once for each
+# option set below, one ngspice run at a time on one thread.
+#   tclsh benches/int_cost.tcl build/cost [cycles]
+
+set benches [file dirname [file normalize [info script]]]
+source [file join [file dirname $benches] tables build.tcl]
+
+set process tt
+set vdd 3.3
+set temp 27
+set cycles 256
+set period 78.125e-9
+
+# name, text changes to the deck, a line added to it. The baseline runs
+# again last, which shows how much the machine's load moves the times.
+set variants {
+    baseline    {} {}
+    reltol_1e-4 {} {.option reltol=1e-4}
+    reltol_1e-5 {} {.option reltol=1e-5}
+    tmax_0.2n   {tmax=0.5n tmax=0.2n} {}
+    tmax_1n     {tmax=0.5n tmax=1n} {}
+    tmax_2n     {tmax=0.5n tmax=2n} {}
+    gear        {} {.option method=gear}
+    klu         {} {.option klu}
+    xspice      {int_loop.inc int_loop_digital.inc} {}
+    baseline_repeat {} {}
+}
+
+proc fail {message} {
+    puts stderr "int_cost: $message"
+    exit 1
+}
+
+# the deck with its includes as whole paths, models ahead
+proc deck {changes extra} {
+    set lines [list "* $::process, $::vdd V, $::temp C, written by benches/int_cost.tcl"]
+    lappend lines {*}[model_lines $::process] ".temp $::temp" ".param vdd=$::vdd"
+    set body [read_text [file join $::benches int_cost.sp]]
+    set body [string map [concat [list cycles=256 cycles=$::cycles] $changes] $body]
+    foreach line [lrange [split $body \n] 1 end] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            set line ".include [file normalize [file join $::benches $path]]"
+        }
+        if {$line eq ".end" && $extra ne ""} {
+            lappend lines $extra
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+# processor seconds from GNU time's last line, user and system added
+proc cpu_seconds {log} {
+    set lines [split [string trim $log] \n]
+    if {![regexp {^cpu ([0-9.]+) ([0-9.]+)$} [lindex $lines end] -> user system]} {
+        fail "no processor time at the end of the run's log"
+    }
+    expr {$user + $system}
+}
+
+# The DAC's choice in each phase 2 (1 for selp, 0 for seln), and the
+# smallest comparator input at a strobe with its cycle. The first strobe
+# meets the tie that the loop's offset decides, so it is left out.
+proc decisions {path} {
+    set bits {}
+    set cycle 0
+    set strobe 1
+    set closest {}
+    set when [expr {$::period / 2 + 20e-9}]
+    foreach line [split [read_text $path] \n] {
+        if {[llength $line] != 6} {
+            continue
+        }
+        lassign $line time selp - seln - compare
+        if {$strobe < $::cycles && $time >= $strobe * $::period + 0.3e-9} {
+            set input [expr {abs($compare - 1e-6)}]
+            if {$closest eq "" || $input < [lindex $closest 0]} {
+                set closest [list $input $strobe]
+            }
+            incr strobe
+        }
+        while {$time >= $when && $cycle < $::cycles} {
+            if {$selp > $::vdd / 2 && $seln < $::vdd / 2} {
+                append bits 1
+            } elseif {$seln > $::vdd / 2 && $selp < $::vdd / 2} {
+                append bits 0
+            } else {
+                fail "$path: no DAC choice at [format %.4g $time] s"
+            }
+            incr cycle
+            set when [expr {($cycle + 0.5) * $::period + 20e-9}]
+        }
+    }
+    if {$cycle != $::cycles} {
+        fail "$path: $cycle of $::cycles decisions"
+    }
+    list $bits $closest
+}
+
+proc differences {bits reference} {
+    set count 0
+    set first -
+    for {set index 0} {$index < [string length $reference]} {incr index} {
+        if {[string index $bits $index] ne [string index $reference $index]} {
+            incr count
+            if {$first eq "-"} {
+                set first $index
+            }
+        }
+    }
+    list $count $first
+}
+
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    fail "usage: tclsh benches/int_cost.tcl OUTDIR ?CYCLES?"
+}
+set outdir [file normalize [lindex $argv 0]]
+if {[llength $argv] == 2} {
+    set cycles [lindex $argv 1]
+    if {![string is integer -strict $cycles] || $cycles < 1} {
+        fail "cycles must be a whole number, not '$cycles'"
+    }
+}
+if {[auto_execok ngspice] eq "" || ![file executable /usr/bin/time]} {
+    fail "needs ngspice and /usr/bin/time"
+}
+
+set results {}
+foreach {name changes extra} $variants {
+    set folder [file join $outdir $name]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder .spiceinit] [spice_init]
+    write_text [file join $folder run.sp] [deck $changes $extra]
+
+    if {[catch {exec sh -c "cd '$folder' && /usr/bin/time -f 'cpu %U %S' ngspice -b run.sp" 2>@1} log]} {
+        write_text [file join $folder run.log] $log
+        fail "$name: ngspice failed, see [file join $folder run.log]"
+    }
+    write_text [file join $folder run.log] $log
+    if {[regexp -line -nocase {^\s*error|timestep too small|aborted|not a valid|undefined parameter|warning} $log problem]} {
+        fail "$name: $problem"
+    }
+    set seconds [cpu_seconds $log]
+    lassign [decisions [file join $folder dac.data]] bits closest
+    write_text [file join $folder bits.txt] $bits\n
+    dict set results $name [list $seconds $bits $closest]
+    puts [format "%s: %.1f s, closest decision %.3g V at cycle %d" $name $seconds {*}$closest]
+}
+
+# decisions against the baseline and against the tightest tolerance
+proc unlike {bits reference} {
+    lassign [differences $bits $reference] count first
+    expr {$count ? "$count (first at $first)" : "none"}
+}
+
+set baseline [lindex [dict get $results baseline] 1]
+set tightest [lindex [dict get $results reltol_1e-5] 1]
+set lines {
+    "| Options | Core-seconds | ms per cycle | Decisions unlike the baseline | Unlike reltol 1e-5 | Closest decision (uV, cycle) |"
+    "|---|---|---|---|---|---|"
+}
+dict for {name result} $results {
+    lassign $result seconds bits closest
+    lappend lines [format "| %s | %.1f | %.0f | %s | %s | %.1f, %d |" $name $seconds \
+        [expr {1000.0 * $seconds / $cycles}] [unlike $bits $baseline] [unlike $bits $tightest] \
+        [expr {1e6 * [lindex $closest 0]}] [lindex $closest 1]]
+}
+write_text [file join $outdir cost.md] [join $lines \n]\n
+puts [join $lines \n]

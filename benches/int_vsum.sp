@@ -1,0 +1,32 @@
+Integrator summing-node and bottom-plate excursions at the largest input
+.include ota_bias.inc
+.include ../cells/ota.spice
+.include ../cells/cmfb.spice
+.include ../cells/integrator.spice
+.include int_phases.inc
+.include int_loop.inc
+
+* DC input at -3 dBFS, 0.707 VDD differential, of either sign
+.param side=1
+Vinp vinp 0 {(vdd + side * 0.707 * vdd) / 2}
+Vinn vinn 0 {(vdd - side * 0.707 * vdd) / 2}
+
+* The kicks of the first cycles after the start-up are milder than later
+* ones. Eight cycles hold at least one whole pattern of the 85 % ones
+* density, and the cycle after its lone zero.
+.param preroll=4 cycles=8
+.csparam tfrom={preroll * period}
+.csparam tstop={(preroll + cycles) * period}
+.option reltol=1e-4
+.control
+let tres = 0.5n
+set vsum_runs = ( )
+foreach side 1 -1
+  alterparam side=$side
+  reset
+  tran 0.1n $&tstop 0 $&tres
+  set vsum_runs = ( $vsum_runs $curplot )
+end
+.endc
+.include vsum.inc
+.end

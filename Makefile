@@ -16,7 +16,7 @@ TABLES := $(CORNERS:%=$(TABLE_DIR)/%.done) $(TABLE_DIR)/widths.done \
 	$(CORNERS:%=$(TABLE_DIR)/switch_%.done)
 
 .PHONY: all tables table-runs sizes netlists layouts typical accuracy study proof \
-	integrator test unit-tests check-generated check clean
+	integrator cost test unit-tests check-generated check clean
 
 all: tables sizes netlists layouts typical
 
@@ -84,13 +84,18 @@ proof: netlists
 
 # the integrator's rows on the schematic over the grid, until its layout
 # lets signoff judge them
-INTEGRATOR_BENCHES := int_edges
+INTEGRATOR_BENCHES := int_edges int_settle int_vsum cmfb_loop
 integrator: netlists
 	signoff sim signoff/integrator.toml $(INTEGRATOR_BENCHES) --schematic \
 		--at temp=-40,27,125 --at vdd=3.0,5.5 > build/integrator_sim.log 2>&1 \
 		|| { tail -20 build/integrator_sim.log; exit 1; }
 	tclsh benches/schematic_rows.tcl signoff/integrator.toml \
 		build/signoff/integrator.sim.$(subst $(space),+,$(strip $(INTEGRATOR_BENCHES)))/spec/values.csv
+
+# the integrator's transient cost in an ideal loop under each option set,
+# one run at a time; outside CI
+cost: netlists
+	tclsh benches/int_cost.tcl build/cost
 
 # committed generated files must equal a fresh build
 check-generated: tables

@@ -98,7 +98,7 @@ switches themselves. The inverters are sized by Gomtra for an edge time
 constant of 0.15 ns into the PMOS gates they drive.
 
 The phases at the pins are those of `benches/phases.inc`, which the clock
-generator will have to give:
+generator and the DAC control will have to give:
 
 | Phase | Rises (mid-edge) | Falls (mid-edge) |
 |---|---|---|
@@ -106,6 +106,7 @@ generator will have to give:
 | ph1 | 0.5 ns | 36.56 ns |
 | ph2e | 39.06 ns | 74.63 ns |
 | ph2 | 39.56 ns | 75.63 ns |
+| selp or seln (window dacwin) | 43.56 ns | 75.63 ns |
 
 The early phases rise 0.5 ns ahead of their phases, not with them. An NMOS
 on ph2 that takes Cd to vss starts to conduct at a gate voltage near 0.8 V,
@@ -114,3 +115,31 @@ needs about 2.3 V. With a common edge, the top plate would start to move
 while the bottom plate still floats, which is the kick of DR-15. The pins
 keep 2.5 ns between phases, so that 2 ns remain once the inverters have
 delayed the complements.
+
+The DAC selects rise 4 ns after ph2. At 5.5 V the input plate of Cs can fall
+by 1.7 V and the DAC plate by 3.0 V on the same side at the same edge, and
+the summing node takes that charge before the OTA can slew: together they
+took it to -0.11 V at ss, 125 C in a scratch run of the ideal loop. With the
+DAC 4 ns later the OTA has absorbed most of the Cs charge first, and the same
+run read +0.22 V. The lag counts in the settling time, which is measured
+from the start of phase 2.
+
+### Reference decoupling
+
+The plates bring up to about 1 pC to vcmi and to vcmo at each phase edge.
+The replica that makes vcmi carries 5 uA and cannot return that charge
+within a phase: in a scratch run at ss, 125 C, 5.5 V, vcmi swung from 0.02 V
+to 2.1 V at the start of phase 1, which took the bottom plates to -0.3 V.
+Each reference therefore has 2 pF of MIM capacitance (eight units) to vss
+inside the cell, and the same run kept the bottom plates above 0.4 V. The
+bias generator has to recharge these capacitors between edges and hold the
+levels, not drive the plates.
+
+### Junctions
+
+Each switch finger carries the drain and source junctions of a folded
+unit's inner finger (AD = AS = 0.145 W, PD = PS = W + 0.29 um), as the
+device tables do. Between phases the bottom plates and the plates on the
+other side of Cs and Cd float, with little but these junctions to ground,
+so without them the schematic would show the switches' charge as much larger
+jumps than the layout will.

@@ -20,4 +20,4 @@ set drivers {
     seln {n 1 p 1}
 }
 set capacitors {unit 2.5e-13 side 11.03 cs 1 cd 1 ci 5 decouple 8}
-set cmfb {unit 2.5e-14 side 3.39 cc 4 cr 1}
+set cmfb {unit 2.5e-14 side 3.39 cc 2 cr 4}

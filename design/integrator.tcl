@@ -13,9 +13,11 @@ set ota {input design/ota.tcl sizes cells/ota_sizes.tcl}
 set unit {w 5 l 0.5}
 
 # unit MIM cells and their counts per side; decouple is each common-mode
-# reference's own capacitor to vss
+# reference's own capacitor to vss. Cr is twice Cc, not a tenth of it: the
+# charge its switches leave on it offsets the output common mode by about
+# that charge over Cr, 100 to 300 mV with one 25 fF unit at 5.5 V.
 set capacitors {unit 0.25e-12 cs 1 cd 1 ci 5 decouple 8}
-set cmfb {unit 25e-15 cc 4 cr 1}
+set cmfb {unit 25e-15 cc 2 cr 4}
 
 # each switch's worst on-resistance times the capacitance it moves, at most
 # this share of the settling row
@@ -28,11 +30,14 @@ set most 16
 # on-resistance at full gate drive times the PMOS gates it drives.
 set drivers {phases {ph1 ph2 selp seln} edge_ns 0.15}
 
-# Per side: phase (or the phases of sides p and n), capacitors moved and the
-# node's voltage range. ph1e and ph2e have no driver, so s1 and s2 can only
-# be NMOS. The summing node jumps at the phase edges and is back within
+# Per side: phase (or the phases of sides p and n), capacitors moved, the
+# node's voltage range and, where the capacitor need not settle with the
+# integrating phase, a share of its own. ph1e and ph2e have no driver, so
+# s1 and s2 can only be NMOS. The summing node jumps at the phase edges and is back within
 # 50 mV of vcmi by the time the switch's resistance sets the settling, so
 # s2 is sized over that. c3 spans half the 0.341 VDD differential swing.
+# Cr has the whole phase to settle, and a smaller switch leaves less charge
+# on it, so c1 to c4 take a tenth of the settling row.
 set switches {
     s1 {phase ph1e moves {cs cd} node {level vcmi}}
     s2 {phase ph2e moves {cs cd} node {level vcmi spread 0.05}}
@@ -41,10 +46,10 @@ set switches {
     s5 {phase ph1 moves cd node {level vcmo}}
     s6 {phase {selp seln} moves cd node {level vdd}}
     s7 {phase {seln selp} moves cd node {level vss}}
-    c1 {phase ph1 moves cr node {level vcmo}}
-    c2 {phase ph1 moves cr node {level vb3}}
-    c3 {phase ph2 moves cr node {level vcmo spread_vdd 0.1705}}
-    c4 {phase ph2 moves cr node {level vb3 spread 0.1}}
+    c1 {phase ph1 moves cr node {level vcmo} share 0.1}
+    c2 {phase ph1 moves cr node {level vb3} share 0.1}
+    c3 {phase ph2 moves cr node {level vcmo spread_vdd 0.1705} share 0.1}
+    c4 {phase ph2 moves cr node {level vb3 spread 0.1} share 0.1}
 }
 
 # switches and drivers allowed to stand unmet, each with its pending row

@@ -241,8 +241,14 @@ proc gomtra::switches::check_input {path input} {
             fail "$path: switch $name: entry '$spec' is not pairs of a key and a value"
         }
         foreach key [dict keys $spec] {
-            if {$key ni {phase moves node}} {
-                fail "$path: switch $name: unknown key '$key', expected phase, moves and node"
+            if {$key ni {phase moves node share}} {
+                fail "$path: switch $name: unknown key '$key', expected phase, moves, node and share"
+            }
+        }
+        if {[dict exists $spec share]} {
+            set share [dict get $spec share]
+            if {![string is double -strict $share] || $share <= 0 || $share > 1} {
+                fail "$path: switch $name: share must be a number above 0 and at most 1, not '$share'"
             }
         }
         set phase [entry $path $spec phase]
@@ -478,8 +484,14 @@ proc gomtra::switches::worst {profile n p} {
     list $name {*}[dict get $figures $name]
 }
 
-proc gomtra::switches::limit {input} {
-    expr {[dict get $input settle max_ns] * [dict get $input settle share] * 1e-9}
+# A switch may carry its own share, where its capacitor need not settle with
+# the integrating phase
+proc gomtra::switches::limit {input {spec {}}} {
+    set share [dict get $input settle share]
+    if {[dict exists $spec share]} {
+        set share [dict get $spec share]
+    }
+    expr {[dict get $input settle max_ns] * $share * 1e-9}
 }
 
 # Whether the PMOS may be used: every phase of the switch has a driver
@@ -531,7 +543,7 @@ proc gomtra::switches::meets {profile n p limit} {
 proc gomtra::switches::choose {input profile spec} {
     set most [dict get $input most]
     set pmos [complemented $input $spec]
-    set limit [limit $input]
+    set limit [limit $input $spec]
     for {set total 1} {$total <= 2 * $most} {incr total} {
         foreach candidate [candidates $total $most $pmos] {
             lassign $candidate n p
@@ -638,7 +650,6 @@ proc gomtra::switches::size {input tables points} {
             dict set levels $name $level [dict get $contexts $name $level]
         }
     }
-    set limit [limit $input]
     set switches {}
     set chosen {}
     dict for {name spec} [dict get $input switches] {
@@ -723,9 +734,9 @@ proc gomtra::switches::predictions_text {points levels switches drivers generato
 # Prints each choice with the point that bound it; returns the misses as
 # {name text}
 proc gomtra::switches::report {input switches drivers log} {
-    set limit [expr {[limit $input] * 1e9}]
     set misses {}
     dict for {name entry} $switches {
+        set limit [expr {[limit $input [dict get $input switches $name]] * 1e9}]
         lassign [dict get $entry worst] point resistance tau voltage
         set text [format "%s n %d p %d (%s): worst %.4g ohm, %.3f ns at %.3f V" $name \
             [dict get $entry n] [dict get $entry p] [kind [dict get $entry n] [dict get $entry p]] \

@@ -150,6 +150,29 @@ test least-just-inside {a limit 1 % over the chosen time constant keeps it} -bod
     lrange [gomtra::switches::choose $input $s3 [dict get $input switches s3]] 0 1
 } -result {1 3}
 
+test share-own {a switch's own share sets its limit, the others keep the row's} -body {
+    list [format %.4g [gomtra::switches::limit $design [dict get $design switches c1]]] \
+        [format %.4g [gomtra::switches::limit $design [dict get $design switches s1]]]
+} -result {3e-09 6e-10}
+
+test share-own-just-past {s3 with its own share 1 % under its time constant takes a larger switch} -body {
+    set tau [lindex [gomtra::switches::worst $s3 1 3] 2]
+    set spec [dict get $design switches s3]
+    dict set spec share [expr {$tau * 0.99 / 30e-9}]
+    lassign [gomtra::switches::choose $design $s3 $spec] n p
+    expr {$n + $p > 4}
+} -result 1
+
+test share-garbled {a share that is not a number fails} -body {
+    lassign [switches [input garbled_share switches_garbled_share.tcl]] status stdout stderr
+    list $status $stderr
+} -match glob -result "2 {gomtra: */garbled_share.tcl: switch c1: share must be a number above 0 and at most 1, not '0,1'}"
+
+test share-over-one {a share above 1 fails} -body {
+    lassign [switches [input share_over switches_share_over.tcl]] status stdout stderr
+    list $status $stderr
+} -match glob -result "2 {gomtra: */share_over.tcl: switch c1: share must be a number above 0 and at most 1, not '1.5'}"
+
 test least-nmos-only {an early phase without a driver takes no PMOS} -body {
     gomtra::switches::complemented $design [dict get $design switches s1]
 } -result 0

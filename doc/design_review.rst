@@ -55,8 +55,16 @@ First review
        ota_cascode_margin (0.08 V at least) on the extracted OTA, from
        ``benches/ota_op.sp`` and ``benches/op_margins.tcl``, with the planted
        faults load_third and tail_node_low. The generator that makes these
-       levels is ``unbuilt:cell:bias``, and vsum_min and vsum_max come with
-       ``unbuilt:cell:sdm``.
+       levels is ``unbuilt:cell:bias``.
+       Integrator part: Cs and Cd both take vcmo as their reference, so the
+       summing nodes settle at vcmi at both supplies with the input at VDD/2
+       (``doc/integrator.md``); vcmi and vcmo have 2 pF each inside the cell;
+       the DAC window opens 4 ns after ph2, so Cs and Cd do not kick the
+       summing node together at 5.5 V. Rows int_vsum_min and int_vsum_room
+       (the summing nodes and the shared bottom plates between the rails)
+       over the grid on the schematic, ``benches/int_vsum.sp``, held by
+       ``make integrator`` until the integrator has a layout
+       (``unbuilt:cell:sdm:integrator_rows``).
    * - DR-3
      - The ideal loop alone reads 46 to 47.5 dB at an unlucky offset and
        starting state.
@@ -91,8 +99,17 @@ First review
      - medium
      - Node voltages from a settled transient, pinned by DC-only elements.
        The OTA step bench avoids the same trap with a reset switch that holds
-       the summing nodes at vcmi until 2 ns.
-     - ``unbuilt:bench:cmfb_loop``.
+       the summing nodes at vcmi until 2 ns. ``benches/cmfb_loop.tcl`` clocks
+       the integrator for 32 periods, holds it in phase 2, reads the outputs,
+       summing nodes and load gates, pins them through 1 GH inductors (each
+       pin must carry under 1 nA at the operating point) and takes Tian's
+       two injections at the load gates. A common-mode step in the same held
+       phase gives a time constant to compare with 1/(2 pi cm_ugf).
+     - Row cm_pm (45 degrees at least) over the grid on the schematic, held
+       by ``make integrator`` until the integrator has a layout
+       (``unbuilt:cell:sdm:integrator_rows``); the step's time constant
+       against the probe's unity-gain frequency, printed as cm_tau_ratio at
+       every point; ``tests/cmfb_loop.test``.
    * - DR-7
      - A start-up branch that never conducts passes a t90 taken against the
        settled value.
@@ -162,7 +179,18 @@ First review
        plate past a rail.
      - low
      - Early phases rise no later than their phases on the extracted drivers.
-     - ``unbuilt:cell:sdm``.
+       At the pins (``benches/phases.inc``) ph1e and ph2e lead their phases
+       by 0.5 ns, because a phase-2 NMOS to vss conducts at a lower gate
+       voltage than the bottom-plate NMOS at vcmi, and the pins keep 2.5 ns
+       between phases so that 2 ns remain after the drivers' inverter.
+     - Rows int_rise_lead, int_fall_lead (0 ns at least) and int_gap (2 ns
+       at least) from ``benches/int_edges.sp`` and ``benches/edges.inc``,
+       which time every switch gate at half the supply on the pins and the
+       drivers' outputs, over the grid on the schematic, held by ``make
+       integrator``; the extracted drivers come with the modulator's layout
+       (``unbuilt:cell:sdm:integrator_rows``). ``tests/benches.test`` checks
+       the measure on a stand-in whose complements are late or early by
+       known amounts.
    * - DR-16
      - SNDR never ran at fs, -40 C, 3.0 V, nor at 5.5 V on three process
        corners.

@@ -10,8 +10,8 @@ static current and takes no swing from the outputs.
 
 | Part | Per side | Connection |
 |---|---|---|
-| Cc | 4 units of cap_mim_m3_1, 3.39 um square (about 0.1 pF) | output to cm |
-| Cr | 1 unit (about 25 fF) | phase 1: vcmo (c1) and vb3 (c2), PMOS switches; phase 2: output (c3, transmission gate) and cm (c4, PMOS) |
+| Cc | 2 units of cap_mim_m3_1, 3.39 um square (about 50 fF) | output to cm |
+| Cr | 4 units (about 100 fF) | phase 1: vcmo (c1) and vb3 (c2), PMOS switches; phase 2: output (c3) and cm (c4), transmission gates |
 | vb3 | bench replica in `benches/ota_bias.inc` | gate voltage of one load unit at its share of the tail current |
 
 ## Operation
@@ -25,18 +25,27 @@ pull the outputs back. From period to period each refresh leaves
 Cc/(Cc + Cr) = 0.8 of a common-mode error on Cc, which is a corner at
 fs ln(1 + Cr/Cc) / 2π = 455 kHz.
 
-Both capacitors are kept small because they load the outputs. Cc sits on each
-output in both phases and Cr adds to it in phase 2, where the OTA also drives
-the integrating load and has to settle the step within the phase. The thesis
-sizes C2 by the load the OTA can take and C1 at about a tenth of it, with kT/C
-as the lower bound. Here Cr is a quarter of Cc, so each period leaves 0.8 of
-an error rather than 0.91.
+Both capacitors load the outputs. Cc sits on each output in both phases and
+Cr adds to it in phase 2, where the OTA also drives the integrating load and
+has to settle the step within the phase, so together they are kept to
+150 fF a side. The thesis sizes C2 by the load the OTA can take and C1 at
+about a tenth of it. Here Cr is twice Cc instead, because the charge that
+its switches leave on it at each refresh shifts the output common mode by
+about that charge over Cr. With one 25 fF unit for Cr, four for Cc and
+Gomtra's one-finger switches, the held phase 2 sat 11 to 304 mV below vcmo
+over the grid, worst at fs_cold_low, -40 C, 5.5 V (`make integrator` at
+9c9d143). Four units of Cr with the same switches moved it to -21 to
++33 mV (the run below). The refresh corner is then
+fs ln(1 + Cr/Cc) / 2 pi = 2.24 MHz, and each period leaves a third of a
+common-mode error on Cc. The CMFB switches need not settle with the
+integrating phase, so Gomtra sizes them for a tenth of the settling row
+(3 ns) rather than 0.6 ns, which keeps them at one finger.
 
 The load gates (2 x 30 fingers of 5 x 2 um) are much larger than 2 (Cc + Cr),
 so the divider from the outputs to cm is small and the gate is far from an
-open load. A voltage injection alone therefore reads the loop gain high: at
-tt, 27 C, 3.0 V it gives 44.0 dB at 1 kHz where Tian's combination gives
-27.4 dB (the grid run below).
+open load. A voltage injection alone therefore reads the loop gain high: with
+the first sizes (one unit of Cr, four of Cc) at tt, 27 C, 3.0 V it gave
+44.0 dB at 1 kHz where Tian's combination gave 27.4 dB (a one-off run).
 
 ## The cmfb_loop bench
 
@@ -94,31 +103,23 @@ a single clock edge for over 19 CPU minutes. One run takes 12.7 core-seconds
 
 ## Figures
 
-From `signoff sim signoff/sdm.toml cmfb_loop --schematic -j 2 --at
-temp=-40,27,125 --at vdd=3.0,5.5` at commit 30ff6d9, on the schematic, at the
-seven corners of the specification (42 points). The two ss corners differ only
-in the resistor corner, and so do the two ff corners, so each pair reads the
-same.
+From `make integrator` at a2e9f7f (`signoff sim signoff/integrator.toml
+int_edges int_settle int_vsum cmfb_loop --schematic --at temp=-40,27,125
+--at vdd=3.0,5.5`), on the schematic, at the seven corners of the
+specification (42 points). The two ss corners differ only in the resistor
+corner, and so do the two ff corners, so each pair reads the same.
 
 | Figure | Least | Where | Greatest | Where |
 |---|---|---|---|---|
-| cm_gain_db | 21.20 | ff, 125 C, 5.5 V | 29.29 | ss, -40 C, 3.0 V |
-| cm_ugf_mhz | 16.58 | ff, 125 C, 5.5 V | 25.91 | ss, -40 C, 3.0 V |
-| cm_pm_deg | 94.06 | sf_hot_high, -40 C, 3.0 V | 100.17 | ff, 125 C, 5.5 V |
-| cm_step_tau_ns | 6.16 | ss, -40 C, 3.0 V | 9.24 | ff, 125 C, 5.5 V |
-| cm_tau_ratio | 0.956 | tt and fs_cold_low, 125 C, 3.0 V | 1.029 | fs_cold_low, -40 C, 5.5 V |
-| cm_offset_mv | -113.9 | fs_cold_low, 125 C, 5.5 V | 65.7 | sf_hot_high, 27 C, 3.0 V |
+| cm_gain_db | 17.86 | ff, 125 C, 3.0 V | 21.85 | ss, -40 C, 5.5 V |
+| cm_ugf_mhz | 20.30 | ff, 125 C, 3.0 V | 29.86 | ss, -40 C, 5.5 V |
+| cm_pm_deg | 90.91 | ss, -40 C, 3.0 V | 94.86 | fs_cold_low, 125 C, 3.0 V |
+| cm_step_tau_ns | 5.19 | ss, -40 C, 3.0 V | 7.40 | ff, 125 C, 3.0 V |
+| cm_tau_ratio | 0.897 | ss, 125 C, 3.0 V | 0.997 | fs_cold_low, -40 C, 5.5 V |
+| cm_offset_mv | -21.1 | fs_cold_low, -40 C, 5.5 V | 33.3 | sf_hot_high, 125 C, 5.5 V |
 
-The step and the probe agree within 5 % at every point, so the probe's loop
-gain is confirmed well inside a factor of 2.
-
-The output common mode in phase 2 lies 30 to 66 mV above vcmo at 3.0 V and 5
-to 114 mV below it at 5.5 V. In a run of the bench at tt, 27 C, 3.3 V, cm
-settled at 2.090 V against vb3 = 2.093 V, and the one-off phase-1 run read
-the output common mode 1 mV from vcmo, so the offset arrives with Cr in
-phase 2. Charge from the CMFB switches
-on the 25 fF Cr would do this, but that has not been checked. The offset
-moves the outputs against the swing budget of the OTA rows.
+The step and the probe agree within 11 % at every point, so the probe's
+loop gain is confirmed well inside a factor of 2.
 
 ## Limits of the method
 

@@ -143,3 +143,51 @@ device tables do. Between phases the bottom plates and the plates on the
 other side of Cs and Cd float, with little but these junctions to ground,
 so without them the schematic would show the switches' charge as much larger
 jumps than the layout will.
+
+## Benches and rows
+
+The integrator has no layout until the modulator's is drawn, and signoff
+judges a row only on an extracted layout. The locked pending list takes no
+new rows, so the integrator's rows stand in `signoff/integrator.toml`, which
+includes `signoff/sdm.toml`. `make integrator` (part of `make check`) runs
+them on the schematic over the grid with `signoff sim`, and
+`benches/schematic_rows.tcl` fails the build when a row misses at any point
+or a point has no value. The rows move into `signoff/sdm.toml` with the
+layout (`unbuilt:cell:sdm:integrator_rows` in `signoff/pending`).
+
+| Bench | What it does | Figures |
+|---|---|---|
+| int_settle | three idle periods, then one phase 2 that integrates a 1 V differential step from the input and seln | settle_ns, from the start of phase 2 to within 0.1 % of the phase's last value |
+| int_vsum | the ideal loop at a DC input of +0.707 VDD and of -0.707 VDD, eight periods each after four | vsum_min and vsum_room (VDD less the highest) of the summing nodes and the shared bottom plates |
+| int_edges | three periods of the pins' phases with each select once | rise_lead_ns, fall_lead_ns, gap_ns (DR-15) |
+| cmfb_loop | Tian's probe at the load gates, held in phase 2 (`doc/cmfb.md`) | cm_gain_db, cm_ugf_mhz, cm_pm_deg and the step check |
+
+The benches start the floating nodes at their levels with bench switches
+that open after 2 ns, and int_settle and int_vsum take the loop's comparator
+and DAC control from `benches/int_loop.inc` as ideal bench elements.
+
+| Row | Limit | Worst on the schematic | Where |
+|---|---|---|---|
+| int_settle | 30 ns at most | 26.99 ns | ss, 125 C, 5.5 V |
+| int_vsum_min | 0 V at least | 0.068 V | sf_hot_high, 125 C, 5.5 V |
+| int_vsum_room | 0 V at least | 0.230 V | fs_cold_low, -40 C, 3.0 V |
+| cm_pm | 45 degrees at least | 90.9 degrees | ss, -40 C, 3.0 V |
+| int_rise_lead | 0 ns at least | 0.5 ns | every point |
+| int_fall_lead | 0 ns at least | 1.0 ns | every point |
+| int_gap | 2 ns at least | 2.25 ns | sf_hot_high, 125 C, 3.0 V |
+
+The figures are from `make integrator` at a2e9f7f, 42 points, 3.5 minutes
+on 8 cores (23.0 core-minutes).
+
+### Plates past the rails
+
+The rows watch the summing nodes and the bottom plates. The other plates of
+Cs and Cd float for the gap after ph2e opens, and the charge of the switches
+that open after it (s4, s6, s7) lands on that small floating node. A scratch
+run of the ideal loop (not committed) at ss, 125 C, 5.5 V, with the switch
+sizes of 6738e2a, put the DAC plate at 6.1 V, 0.6 V over the supply, before
+phase 1 took it back. A DAC plate left at vss still floats when the bottom
+plate dips at the start of phase 1, and follows it to -0.6 V. The switches'
+junctions conduct briefly there. No row covers these plates yet,
+and charge-cancelling dummies or a different end of phase 2 for the top
+plates are not built (`unbuilt:cell:sdm:top_plates` in `signoff/pending`).

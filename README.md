@@ -10,7 +10,7 @@ are described in `doc/`; the specification is `signoff/sdm.limits.toml`.
 On a fresh machine, from the repository root:
 
     make          # device tables, sizing, netlists, layouts, benches at the typical corner
-    make check    # what CI runs: tables, unit tests, the sizer's proof, then signoff run signoff/sdm.toml
+    make check    # what CI runs: tables, unit tests, the sizer's proof, the integrator's rows, then signoff run signoff/sdm.toml
 
 `make tables` alone builds the device tables under `build/tables`, one
 ngspice worker per process corner (`JOBS=N` sets the number of workers);
@@ -27,6 +27,13 @@ grid point. `doc/ota_sizing.md` describes the sizer and its results.
 (`tclsh gomtra/gomtra.tcl switches design/integrator.tcl`, writing
 `cells/integrator_sizes.tcl` and `cells/integrator_predictions.csv`), as
 `doc/switch_sizing.md` describes.
+
+The integrator (`doc/integrator.md`) and its switched-capacitor common-mode
+feedback (`doc/cmfb.md`) have no layout yet, so signoff cannot judge their
+rows. `make integrator` runs them on the schematic over the grid from
+`signoff/integrator.toml` and fails on any miss. `make cost` times the
+integrator's transient in an ideal loop under several simulator options,
+outside CI (`doc/transient_cost.md`).
 
 ## Tools
 
@@ -55,6 +62,6 @@ and fault that is not built or not met yet.
 | cells/ | generated sizes, predictions and SPICE subcircuits, and the netlist generator |
 | layout/ | Magic Tcl layout generators |
 | benches/ | ngspice decks and the measurement files they include |
-| signoff/ | sdm.toml, the locked limits copy, pending |
+| signoff/ | sdm.toml, integrator.toml (rows held on the schematic), the locked limits copy, pending |
 | tests/ | tcltest suites, cases/ (own inputs), fixtures/, faults/ |
 | doc/ | design notes and the design review table |

@@ -19,7 +19,8 @@ proc usage {} {
     exit 2
 }
 
-proc size_command {arguments} {
+# INPUT and the options of size and switches: {input options}
+proc sizing_options {arguments} {
     global root
     if {![llength $arguments] || [llength $arguments] % 2 == 0} {
         usage
@@ -34,15 +35,27 @@ proc size_command {arguments} {
         }
         dict set options $name $value
     }
+    list $input_path $options
+}
 
-    set started [clock milliseconds]
-    set input [gomtra::sizer::read_input $input_path]
+# the grid, or the points that -points names
+proc chosen_points {options} {
     set points [gomtra::grid]
     if {[dict get $options -points] ne ""} {
         set points [lmap name [dict get $options -points] {
             gomtra::sizer::find_point $points $name
         }]
     }
+    return $points
+}
+
+proc size_command {arguments} {
+    global root
+    lassign [sizing_options $arguments] input_path options
+
+    set started [clock milliseconds]
+    set input [gomtra::sizer::read_input $input_path]
+    set points [chosen_points $options]
     lassign [gomtra::sizer::size $input [dict get $options -tables] $points] design results misses
 
     # Paths in the first lines are the project's, wherever the run writes
@@ -87,28 +100,11 @@ proc predict_command {arguments} {
 
 proc switches_command {arguments} {
     global root
-    if {![llength $arguments] || [llength $arguments] % 2 == 0} {
-        usage
-    }
-    set options [dict create -out [file join $root cells] -tables [file join $root build tables] \
-        -points {} -pending [file join $root signoff pending]]
-    set input_path [lindex $arguments 0]
-    foreach {name value} [lrange $arguments 1 end] {
-        if {![dict exists $options $name]} {
-            puts stderr "gomtra: unknown option '$name'"
-            usage
-        }
-        dict set options $name $value
-    }
+    lassign [sizing_options $arguments] input_path options
 
     set started [clock milliseconds]
     set input [gomtra::switches::read_input $input_path]
-    set points [gomtra::grid]
-    if {[dict get $options -points] ne ""} {
-        set points [lmap name [dict get $options -points] {
-            gomtra::sizer::find_point $points $name
-        }]
-    }
+    set points [chosen_points $options]
     lassign [gomtra::switches::size $input [dict get $options -tables] $points] levels switches drivers
 
     set shown [string map [list $root/ {}] [file normalize $input_path]]

@@ -90,14 +90,7 @@ proc gomtra::switch_table {device args} {
     set number 4
     foreach line [lrange $lines 4 end] {
         incr number
-        if {[catch {llength $line} count] || $count != 4} {
-            fail "switch table $path, line $number: garbled row '[string trim $line]'"
-        }
-        foreach value $line {
-            if {![string is double -strict $value]} {
-                fail "switch table $path, line $number: '$value' is not a number"
-            }
-        }
+        numeric_row "switch table $path" $number $line 4
         dict lappend rows [lindex $line 1] $line
     }
     set bodies [lsort -real [dict keys $rows]]

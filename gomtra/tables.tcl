@@ -105,6 +105,18 @@ proc gomtra::read_table {path} {
 # VSB and VDS, each column as a list along VGS. The header must name the
 # file's own kit, device, corner, temperature, supply and length, every row
 # must hold 14 numbers, and the rows must fill the whole grid.
+# A table row of count numbers, or a failure naming the table and line
+proc gomtra::numeric_row {what number line count} {
+    if {[catch {llength $line} found] || $found != $count} {
+        fail "$what, line $number: garbled row '[string trim $line]'"
+    }
+    foreach value $line {
+        if {![string is double -strict $value]} {
+            fail "$what, line $number: '$value' is not a number"
+        }
+    }
+}
+
 proc gomtra::sheet {handle length} {
     variable sheets
     variable columns
@@ -140,14 +152,7 @@ proc gomtra::sheet {handle length} {
     set number 4
     foreach line [lrange $lines 4 end] {
         incr number
-        if {[catch {llength $line} count] || $count != 14} {
-            fail "table $path, line $number: garbled row '[string trim $line]'"
-        }
-        foreach value $line {
-            if {![string is double -strict $value]} {
-                fail "table $path, line $number: '$value' is not a number"
-            }
-        }
+        numeric_row "table $path" $number $line 14
         lassign $line gate drain body
         dict lappend buckets [list $body $drain] $line
     }

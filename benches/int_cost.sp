@@ -17,5 +17,6 @@ Vinn vinn 0 sin({vdd / 2} {-0.707 * vdd / 2} {fin})
 .control
 tran $&tmax $&tstop 0 $&tmax
 wrdata dac.data v(selp) v(seln) v(compare)
+rusage tranpoints traniter
 .endc
 .end

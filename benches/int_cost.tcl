@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Transient cost of benches/int_cost.sp at tt on the schematic, once for each
+# Transient cost of benches/int_cost.sp at tt on the schematic under each
 # option set below, one ngspice run at a time on one thread.
 #   tclsh benches/int_cost.tcl build/cost [cycles]
 
@@ -12,8 +12,13 @@ set temp 27
 set cycles 256
 set period 78.125e-9
 
-# name, text changes to the deck, a line added to it. The baseline runs
-# again last, which shows how much the machine's load moves the times.
+# Other jobs on the machine move a run's processor time by up to 40 %, so
+# each set runs three times and the least time counts. Time points and
+# Newton iterations do not depend on the load.
+set repeats 3
+
+# name, text changes to the deck, a line added to it; the last set joins
+# the three cheapest changes
 set variants {
     baseline    {} {}
     reltol_1e-4 {} {.option reltol=1e-4}
@@ -24,7 +29,7 @@ set variants {
     gear        {} {.option method=gear}
     klu         {} {.option klu}
     xspice      {int_loop.inc int_loop_digital.inc} {}
-    baseline_repeat {} {}
+    gear_klu_tmax_2n {tmax=0.5n tmax=2n} {.option method=gear klu}
 }
 
 proc fail {message} {
@@ -57,6 +62,15 @@ proc cpu_seconds {log} {
         fail "no processor time at the end of the run's log"
     }
     expr {$user + $system}
+}
+
+# ngspice's own count of time points and Newton iterations
+proc work {log} {
+    if {![regexp -line {^Transient timepoints = (\d+)$} $log -> points]
+            || ![regexp -line {^Transient iterations = (\d+)$} $log -> iterations]} {
+        fail "no transient counts in the run's log"
+    }
+    list $points $iterations
 }
 
 # The DAC's choice in each phase 2 (1 for selp, 0 for seln), and the
@@ -134,19 +148,29 @@ foreach {name changes extra} $variants {
     write_text [file join $folder .spiceinit] [spice_init]
     write_text [file join $folder run.sp] [deck $changes $extra]
 
-    if {[catch {exec sh -c "cd '$folder' && /usr/bin/time -f 'cpu %U %S' ngspice -b run.sp" 2>@1} log]} {
-        write_text [file join $folder run.log] $log
-        fail "$name: ngspice failed, see [file join $folder run.log]"
+    set times {}
+    for {set repeat 1} {$repeat <= $repeats} {incr repeat} {
+        set log_path [file join $folder run$repeat.log]
+        if {[catch {exec sh -c "cd '$folder' && /usr/bin/time -f 'cpu %U %S' ngspice -b run.sp" 2>@1} log]} {
+            write_text $log_path $log
+            fail "$name: ngspice failed, see $log_path"
+        }
+        write_text $log_path $log
+        if {[regexp -line -nocase {^\s*error|timestep too small|aborted|not a valid|undefined parameter|warning} $log problem]} {
+            fail "$name: $problem"
+        }
+        lappend times [cpu_seconds $log]
+        lassign [decisions [file join $folder dac.data]] bits closest
+        if {$repeat == 1} {
+            set first $bits
+        } elseif {$bits ne $first} {
+            fail "$name: the repeats decided differently"
+        }
     }
-    write_text [file join $folder run.log] $log
-    if {[regexp -line -nocase {^\s*error|timestep too small|aborted|not a valid|undefined parameter|warning} $log problem]} {
-        fail "$name: $problem"
-    }
-    set seconds [cpu_seconds $log]
-    lassign [decisions [file join $folder dac.data]] bits closest
     write_text [file join $folder bits.txt] $bits\n
-    dict set results $name [list $seconds $bits $closest]
-    puts [format "%s: %.1f s, closest decision %.3g V at cycle %d" $name $seconds {*}$closest]
+    set times [lsort -real $times]
+    dict set results $name [list $times [work $log] $bits $closest]
+    puts [format "%s: %s s, closest decision %.3g V at cycle %d" $name $times {*}$closest]
 }
 
 # decisions against the baseline and against the tightest tolerance
@@ -155,16 +179,19 @@ proc unlike {bits reference} {
     expr {$count ? "$count (first at $first)" : "none"}
 }
 
-set baseline [lindex [dict get $results baseline] 1]
-set tightest [lindex [dict get $results reltol_1e-5] 1]
+set baseline [lindex [dict get $results baseline] 2]
+set tightest [lindex [dict get $results reltol_1e-5] 2]
 set lines {
-    "| Options | Core-seconds | ms per cycle | Decisions unlike the baseline | Unlike reltol 1e-5 | Closest decision (uV, cycle) |"
-    "|---|---|---|---|---|---|"
+    "| Options | Core-seconds, least (greatest) | ms per cycle | Time points per cycle | Iterations per point | Decisions unlike the baseline | Unlike reltol 1e-5 | Closest decision (uV, cycle) |"
+    "|---|---|---|---|---|---|---|---|"
 }
 dict for {name result} $results {
-    lassign $result seconds bits closest
-    lappend lines [format "| %s | %.1f | %.0f | %s | %s | %.1f, %d |" $name $seconds \
-        [expr {1000.0 * $seconds / $cycles}] [unlike $bits $baseline] [unlike $bits $tightest] \
+    lassign $result times counts bits closest
+    lassign $counts points iterations
+    lappend lines [format "| %s | %.1f (%.1f) | %.0f | %.0f | %.2f | %s | %s | %.0f, %d |" $name \
+        [lindex $times 0] [lindex $times end] [expr {1000.0 * [lindex $times 0] / $cycles}] \
+        [expr {double($points) / $cycles}] [expr {double($iterations) / $points}] \
+        [unlike $bits $baseline] [unlike $bits $tightest] \
         [expr {1e6 * [lindex $closest 0]}] [lindex $closest 1]]
 }
 write_text [file join $outdir cost.md] [join $lines \n]\n

@@ -24,6 +24,11 @@ size design/ota.tcl`) and writes `cells/ota_sizes.tcl` and
 sizes file, and `make proof` compares the predictions with ngspice at every
 grid point. `doc/ota_sizing.md` describes the sizer and its results.
 
+`make cost` runs the integrator in an ideal loop for 256 cycles under several
+simulator options and writes the processor time of each to
+`build/cost/cost.md`; `doc/transient_cost.md` gives the figures. CI leaves it
+out.
+
 ## Tools
 
 | Tool | Used for |

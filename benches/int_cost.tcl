@@ -33,8 +33,7 @@ set variants {
 }
 
 proc fail {message} {
-    puts stderr "int_cost: $message"
-    exit 1
+    error "int_cost: $message"
 }
 
 # the deck with its includes as whole paths, models ahead
@@ -83,8 +82,16 @@ proc decisions {path} {
     set closest {}
     set when [expr {$::period / 2 + 20e-9}]
     foreach line [split [read_text $path] \n] {
-        if {[llength $line] != 6} {
+        if {[string trim $line] eq ""} {
             continue
+        }
+        if {[catch {llength $line} count] || $count != 6} {
+            fail "$path: not a line of six numbers: $line"
+        }
+        foreach field $line {
+            if {![string is double -strict $field]} {
+                fail "$path: not a line of six numbers: $line"
+            }
         }
         lassign $line time selp - seln - compare
         if {$strobe < $::cycles && $time >= $strobe * $::period + 0.3e-9} {
@@ -109,6 +116,9 @@ proc decisions {path} {
     if {$cycle != $::cycles} {
         fail "$path: $cycle of $::cycles decisions"
     }
+    if {$closest eq ""} {
+        fail "$path: no strobe after the first"
+    }
     list $bits $closest
 }
 
@@ -126,73 +136,83 @@ proc differences {bits reference} {
     list $count $first
 }
 
-if {[llength $argv] < 1 || [llength $argv] > 2} {
-    fail "usage: tclsh benches/int_cost.tcl OUTDIR ?CYCLES?"
-}
-set outdir [file normalize [lindex $argv 0]]
-if {[llength $argv] == 2} {
-    set cycles [lindex $argv 1]
-    if {![string is integer -strict $cycles] || $cycles < 1} {
-        fail "cycles must be a whole number, not '$cycles'"
-    }
-}
-if {[auto_execok ngspice] eq "" || ![file executable /usr/bin/time]} {
-    fail "needs ngspice and /usr/bin/time"
-}
-
-set results {}
-foreach {name changes extra} $variants {
-    set folder [file join $outdir $name]
-    file delete -force $folder
-    file mkdir $folder
-    write_text [file join $folder .spiceinit] [spice_init]
-    write_text [file join $folder run.sp] [deck $changes $extra]
-
-    set times {}
-    for {set repeat 1} {$repeat <= $repeats} {incr repeat} {
-        set log_path [file join $folder run$repeat.log]
-        if {[catch {exec sh -c "cd '$folder' && /usr/bin/time -f 'cpu %U %S' ngspice -b run.sp" 2>@1} log]} {
-            write_text $log_path $log
-            fail "$name: ngspice failed, see $log_path"
-        }
-        write_text $log_path $log
-        if {[regexp -line -nocase {^\s*error|timestep too small|aborted|not a valid|undefined parameter|warning} $log problem]} {
-            fail "$name: $problem"
-        }
-        lappend times [cpu_seconds $log]
-        lassign [decisions [file join $folder dac.data]] bits closest
-        if {$repeat == 1} {
-            set first $bits
-        } elseif {$bits ne $first} {
-            fail "$name: the repeats decided differently"
-        }
-    }
-    write_text [file join $folder bits.txt] $bits\n
-    set times [lsort -real $times]
-    dict set results $name [list $times [work $log] $bits $closest]
-    puts [format "%s: %s s, closest decision %.3g V at cycle %d" $name $times {*}$closest]
-}
-
-# decisions against the baseline and against the tightest tolerance
 proc unlike {bits reference} {
     lassign [differences $bits $reference] count first
     expr {$count ? "$count (first at $first)" : "none"}
 }
 
-set baseline [lindex [dict get $results baseline] 2]
-set tightest [lindex [dict get $results reltol_1e-5] 2]
-set lines {
-    "| Options | Core-seconds, least (greatest) | ms per cycle | Time points per cycle | Iterations per point | Decisions unlike the baseline | Unlike reltol 1e-5 | Closest decision (uV, cycle) |"
-    "|---|---|---|---|---|---|---|---|"
+proc main {arguments} {
+    global cycles repeats variants
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        fail "usage: tclsh benches/int_cost.tcl OUTDIR ?CYCLES?"
+    }
+    set outdir [file normalize [lindex $arguments 0]]
+    if {[llength $arguments] == 2} {
+        set cycles [lindex $arguments 1]
+        if {![string is integer -strict $cycles] || $cycles < 2} {
+            fail "cycles must be a whole number of at least 2, not '$cycles'"
+        }
+    }
+    if {[auto_execok ngspice] eq "" || ![file executable /usr/bin/time]} {
+        fail "needs ngspice and /usr/bin/time"
+    }
+
+    set results {}
+    foreach {name changes extra} $variants {
+        set folder [file join $outdir $name]
+        file delete -force $folder
+        file mkdir $folder
+        write_text [file join $folder .spiceinit] [spice_init]
+        write_text [file join $folder run.sp] [deck $changes $extra]
+
+        set times {}
+        for {set repeat 1} {$repeat <= $repeats} {incr repeat} {
+            set log_path [file join $folder run$repeat.log]
+            if {[catch {exec sh -c "cd '$folder' && /usr/bin/time -f 'cpu %U %S' ngspice -b run.sp" 2>@1} log]} {
+                write_text $log_path $log
+                fail "$name: ngspice failed, see $log_path"
+            }
+            write_text $log_path $log
+            if {[regexp -line -nocase {^\s*error|timestep too small|aborted|not a valid|undefined parameter|warning} $log problem]} {
+                fail "$name: $problem"
+            }
+            lappend times [cpu_seconds $log]
+            lassign [decisions [file join $folder dac.data]] bits closest
+            if {$repeat == 1} {
+                set first $bits
+            } elseif {$bits ne $first} {
+                fail "$name: the repeats decided differently"
+            }
+        }
+        write_text [file join $folder bits.txt] $bits\n
+        set times [lsort -real $times]
+        dict set results $name [list $times [work $log] $bits $closest]
+        puts [format "%s: %s s, closest decision %.3g V at cycle %d" $name $times {*}$closest]
+    }
+
+    # decisions against the baseline and against the tightest tolerance
+    set baseline [lindex [dict get $results baseline] 2]
+    set tightest [lindex [dict get $results reltol_1e-5] 2]
+    set lines {
+        "| Options | Core-seconds, least (greatest) | ms per cycle | Time points per cycle | Iterations per point | Decisions unlike the baseline | Unlike reltol 1e-5 | Closest decision (uV, cycle) |"
+        "|---|---|---|---|---|---|---|---|"
+    }
+    dict for {name result} $results {
+        lassign $result times counts bits closest
+        lassign $counts points iterations
+        lappend lines [format "| %s | %.1f (%.1f) | %.0f | %.0f | %.2f | %s | %s | %.0f, %d |" $name \
+            [lindex $times 0] [lindex $times end] [expr {1000.0 * [lindex $times 0] / $cycles}] \
+            [expr {double($points) / $cycles}] [expr {double($iterations) / $points}] \
+            [unlike $bits $baseline] [unlike $bits $tightest] \
+            [expr {1e6 * [lindex $closest 0]}] [lindex $closest 1]]
+    }
+    write_text [file join $outdir cost.md] [join $lines \n]\n
+    puts [join $lines \n]
 }
-dict for {name result} $results {
-    lassign $result times counts bits closest
-    lassign $counts points iterations
-    lappend lines [format "| %s | %.1f (%.1f) | %.0f | %.0f | %.2f | %s | %s | %.0f, %d |" $name \
-        [lindex $times 0] [lindex $times end] [expr {1000.0 * [lindex $times 0] / $cycles}] \
-        [expr {double($points) / $cycles}] [expr {double($iterations) / $points}] \
-        [unlike $bits $baseline] [unlike $bits $tightest] \
-        [expr {1e6 * [lindex $closest 0]}] [lindex $closest 1]]
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }
-write_text [file join $outdir cost.md] [join $lines \n]\n
-puts [join $lines \n]

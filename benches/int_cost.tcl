@@ -18,7 +18,7 @@ set period 78.125e-9
 set repeats 3
 
 # name, text changes to the deck, a line added to it; the last set joins
-# the three cheapest changes
+# the two cheapest changes that keep the Sparse solver
 set variants {
     baseline    {} {}
     reltol_1e-4 {} {.option reltol=1e-4}
@@ -29,7 +29,7 @@ set variants {
     gear        {} {.option method=gear}
     klu         {} {.option klu}
     xspice      {int_loop.inc int_loop_digital.inc} {}
-    gear_klu_tmax_2n {tmax=0.5n tmax=2n} {.option method=gear klu}
+    gear_tmax_2n {tmax=0.5n tmax=2n} {.option method=gear}
 }
 
 proc fail {message} {
@@ -136,6 +136,38 @@ proc differences {bits reference} {
     list $count $first
 }
 
+# One option set, run $repeats times: {times {points iterations} bits closest}
+proc measure {name changes extra folder} {
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder .spiceinit] [spice_init]
+    write_text [file join $folder run.sp] [deck $changes $extra]
+
+    set times {}
+    for {set repeat 1} {$repeat <= $::repeats} {incr repeat} {
+        set log_path [file join $folder run$repeat.log]
+        if {[catch {exec sh -c "cd '$folder' && /usr/bin/time -f 'cpu %U %S' ngspice -b run.sp" 2>@1} log]} {
+            write_text $log_path $log
+            set problem "ngspice failed"
+            regexp -line -nocase {timestep too small; time = \S+} $log problem
+            fail "$name: $problem, see $log_path"
+        }
+        write_text $log_path $log
+        if {[regexp -line -nocase {^\s*error|timestep too small|aborted|not a valid|undefined parameter|warning} $log problem]} {
+            fail "$name: $problem"
+        }
+        lappend times [cpu_seconds $log]
+        lassign [decisions [file join $folder dac.data]] bits closest
+        if {$repeat == 1} {
+            set first $bits
+        } elseif {$bits ne $first} {
+            fail "$name: the repeats decided differently"
+        }
+    }
+    write_text [file join $folder bits.txt] $bits\n
+    list [lsort -real $times] [work $log] $bits $closest
+}
+
 proc unlike {bits reference} {
     lassign [differences $bits $reference] count first
     expr {$count ? "$count (first at $first)" : "none"}
@@ -158,39 +190,25 @@ proc main {arguments} {
     }
 
     set results {}
+    set failed {}
     foreach {name changes extra} $variants {
-        set folder [file join $outdir $name]
-        file delete -force $folder
-        file mkdir $folder
-        write_text [file join $folder .spiceinit] [spice_init]
-        write_text [file join $folder run.sp] [deck $changes $extra]
-
-        set times {}
-        for {set repeat 1} {$repeat <= $repeats} {incr repeat} {
-            set log_path [file join $folder run$repeat.log]
-            if {[catch {exec sh -c "cd '$folder' && /usr/bin/time -f 'cpu %U %S' ngspice -b run.sp" 2>@1} log]} {
-                write_text $log_path $log
-                fail "$name: ngspice failed, see $log_path"
-            }
-            write_text $log_path $log
-            if {[regexp -line -nocase {^\s*error|timestep too small|aborted|not a valid|undefined parameter|warning} $log problem]} {
-                fail "$name: $problem"
-            }
-            lappend times [cpu_seconds $log]
-            lassign [decisions [file join $folder dac.data]] bits closest
-            if {$repeat == 1} {
-                set first $bits
-            } elseif {$bits ne $first} {
-                fail "$name: the repeats decided differently"
-            }
+        if {[catch {measure $name $changes $extra [file join $outdir $name]} result]} {
+            puts stderr $result
+            lappend failed $name
+            dict set results $name [list failed [string map {"int_cost: " ""} $result]]
+        } else {
+            dict set results $name $result
+            lassign $result times counts bits closest
+            puts [format "%s: %s s, closest decision %.3g V at cycle %d" $name $times {*}$closest]
         }
-        write_text [file join $folder bits.txt] $bits\n
-        set times [lsort -real $times]
-        dict set results $name [list $times [work $log] $bits $closest]
-        puts [format "%s: %s s, closest decision %.3g V at cycle %d" $name $times {*}$closest]
     }
 
     # decisions against the baseline and against the tightest tolerance
+    foreach reference {baseline reltol_1e-5} {
+        if {$reference in $failed} {
+            fail "$reference failed, so nothing is compared"
+        }
+    }
     set baseline [lindex [dict get $results baseline] 2]
     set tightest [lindex [dict get $results reltol_1e-5] 2]
     set lines {
@@ -198,6 +216,10 @@ proc main {arguments} {
         "|---|---|---|---|---|---|---|---|"
     }
     dict for {name result} $results {
+        if {[lindex $result 0] eq "failed"} {
+            lappend lines "| $name | failed: [lindex $result 1] | | | | | | |"
+            continue
+        }
         lassign $result times counts bits closest
         lassign $counts points iterations
         lappend lines [format "| %s | %.1f (%.1f) | %.0f | %.0f | %.2f | %s | %s | %.0f, %d |" $name \
@@ -208,6 +230,9 @@ proc main {arguments} {
     }
     write_text [file join $outdir cost.md] [join $lines \n]\n
     puts [join $lines \n]
+    if {[llength $failed]} {
+        fail "[join $failed {, }] failed"
+    }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -52,7 +52,7 @@ From `make cost` at commit 644dec2 on branch int-benches (`build/cost/cost.md`):
 | XSPICE comparator and DAC | 57.5 (60.0) | 225 | 394 | 3.09 | 6 (first at 53) | none | 230, 53 |
 | gear, tmax 2 ns | 31.3 (35.9) | 122 | 195 | 3.48 | 6 (first at 53) | none | 761, 165 |
 
-In the run at commit 5bcc2d6 the same sets took between 10 % less and 38 %
+In the run at commit 5bcc2d6 the same sets took between 6 % less and 38 %
 more time than here (the baseline 46.6 s), with the same counts. So rows
 whose times differ by less than about 30 % cannot be told apart by time,
 and the counts below decide.

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Transient cost of benches/int_cost.sp at tt on the schematic, once for each
+# Transient cost of benches/int_cost.sp at tt on the schematic under each
 # option set below, one ngspice run at a time on one thread.
 #   tclsh benches/int_cost.tcl build/cost [cycles]
 
@@ -12,8 +12,13 @@ set temp 27
 set cycles 256
 set period 78.125e-9
 
-# name, text changes to the deck, a line added to it. The baseline runs
-# again last, which shows how much the machine's load moves the times.
+# Other jobs on the machine move a run's processor time by up to 40 %, so
+# each set runs three times and the least time counts. Time points and
+# Newton iterations do not depend on the load.
+set repeats 3
+
+# name, text changes to the deck, a line added to it; the last set joins
+# the two cheapest changes that keep the Sparse solver
 set variants {
     baseline    {} {}
     reltol_1e-4 {} {.option reltol=1e-4}
@@ -24,12 +29,11 @@ set variants {
     gear        {} {.option method=gear}
     klu         {} {.option klu}
     xspice      {int_loop.inc int_loop_digital.inc} {}
-    baseline_repeat {} {}
+    gear_tmax_2n {tmax=0.5n tmax=2n} {.option method=gear}
 }
 
 proc fail {message} {
-    puts stderr "int_cost: $message"
-    exit 1
+    error "int_cost: $message"
 }
 
 # the deck with its includes as whole paths, models ahead
@@ -59,6 +63,15 @@ proc cpu_seconds {log} {
     expr {$user + $system}
 }
 
+# ngspice's own count of time points and Newton iterations
+proc work {log} {
+    if {![regexp -line {^Transient timepoints = (\d+)$} $log -> points]
+            || ![regexp -line {^Transient iterations = (\d+)$} $log -> iterations]} {
+        fail "no transient counts in the run's log"
+    }
+    list $points $iterations
+}
+
 # The DAC's choice in each phase 2 (1 for selp, 0 for seln), and the
 # smallest comparator input at a strobe with its cycle. The first strobe
 # meets the tie that the loop's offset decides, so it is left out.
@@ -69,8 +82,16 @@ proc decisions {path} {
     set closest {}
     set when [expr {$::period / 2 + 20e-9}]
     foreach line [split [read_text $path] \n] {
-        if {[llength $line] != 6} {
+        if {[string trim $line] eq ""} {
             continue
+        }
+        if {[catch {llength $line} count] || $count != 6} {
+            fail "$path: not a line of six numbers: $line"
+        }
+        foreach field $line {
+            if {![string is double -strict $field]} {
+                fail "$path: not a line of six numbers: $line"
+            }
         }
         lassign $line time selp - seln - compare
         if {$strobe < $::cycles && $time >= $strobe * $::period + 0.3e-9} {
@@ -95,6 +116,9 @@ proc decisions {path} {
     if {$cycle != $::cycles} {
         fail "$path: $cycle of $::cycles decisions"
     }
+    if {$closest eq ""} {
+        fail "$path: no strobe after the first"
+    }
     list $bits $closest
 }
 
@@ -112,60 +136,108 @@ proc differences {bits reference} {
     list $count $first
 }
 
-if {[llength $argv] < 1 || [llength $argv] > 2} {
-    fail "usage: tclsh benches/int_cost.tcl OUTDIR ?CYCLES?"
-}
-set outdir [file normalize [lindex $argv 0]]
-if {[llength $argv] == 2} {
-    set cycles [lindex $argv 1]
-    if {![string is integer -strict $cycles] || $cycles < 1} {
-        fail "cycles must be a whole number, not '$cycles'"
-    }
-}
-if {[auto_execok ngspice] eq "" || ![file executable /usr/bin/time]} {
-    fail "needs ngspice and /usr/bin/time"
-}
-
-set results {}
-foreach {name changes extra} $variants {
-    set folder [file join $outdir $name]
+# One option set, run $repeats times: {times {points iterations} bits closest}
+proc measure {name changes extra folder} {
     file delete -force $folder
     file mkdir $folder
     write_text [file join $folder .spiceinit] [spice_init]
     write_text [file join $folder run.sp] [deck $changes $extra]
 
-    if {[catch {exec sh -c "cd '$folder' && /usr/bin/time -f 'cpu %U %S' ngspice -b run.sp" 2>@1} log]} {
-        write_text [file join $folder run.log] $log
-        fail "$name: ngspice failed, see [file join $folder run.log]"
+    set times {}
+    for {set repeat 1} {$repeat <= $::repeats} {incr repeat} {
+        set log_path [file join $folder run$repeat.log]
+        if {[catch {exec sh -c "cd '$folder' && /usr/bin/time -f 'cpu %U %S' ngspice -b run.sp" 2>@1} log]} {
+            write_text $log_path $log
+            set problem "ngspice failed"
+            regexp -line -nocase {timestep too small; time = \S+} $log problem
+            fail "$name: $problem, see $log_path"
+        }
+        write_text $log_path $log
+        if {[regexp -line -nocase {^\s*error|timestep too small|aborted|not a valid|undefined parameter|warning} $log problem]} {
+            fail "$name: $problem"
+        }
+        lappend times [cpu_seconds $log]
+        lassign [decisions [file join $folder dac.data]] bits closest
+        if {$repeat == 1} {
+            set first $bits
+        } elseif {$bits ne $first} {
+            fail "$name: the repeats decided differently"
+        }
     }
-    write_text [file join $folder run.log] $log
-    if {[regexp -line -nocase {^\s*error|timestep too small|aborted|not a valid|undefined parameter|warning} $log problem]} {
-        fail "$name: $problem"
-    }
-    set seconds [cpu_seconds $log]
-    lassign [decisions [file join $folder dac.data]] bits closest
     write_text [file join $folder bits.txt] $bits\n
-    dict set results $name [list $seconds $bits $closest]
-    puts [format "%s: %.1f s, closest decision %.3g V at cycle %d" $name $seconds {*}$closest]
+    list [lsort -real $times] [work $log] $bits $closest
 }
 
-# decisions against the baseline and against the tightest tolerance
 proc unlike {bits reference} {
     lassign [differences $bits $reference] count first
     expr {$count ? "$count (first at $first)" : "none"}
 }
 
-set baseline [lindex [dict get $results baseline] 1]
-set tightest [lindex [dict get $results reltol_1e-5] 1]
-set lines {
-    "| Options | Core-seconds | ms per cycle | Decisions unlike the baseline | Unlike reltol 1e-5 | Closest decision (uV, cycle) |"
-    "|---|---|---|---|---|---|"
+proc main {arguments} {
+    global cycles repeats variants
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        fail "usage: tclsh benches/int_cost.tcl OUTDIR ?CYCLES?"
+    }
+    set outdir [file normalize [lindex $arguments 0]]
+    if {[llength $arguments] == 2} {
+        set cycles [lindex $arguments 1]
+        if {![string is integer -strict $cycles] || $cycles < 2} {
+            fail "cycles must be a whole number of at least 2, not '$cycles'"
+        }
+    }
+    if {[auto_execok ngspice] eq "" || ![file executable /usr/bin/time]} {
+        fail "needs ngspice and /usr/bin/time"
+    }
+
+    set results {}
+    set failed {}
+    foreach {name changes extra} $variants {
+        if {[catch {measure $name $changes $extra [file join $outdir $name]} result]} {
+            puts stderr $result
+            lappend failed $name
+            dict set results $name [list failed [string map {"int_cost: " ""} $result]]
+        } else {
+            dict set results $name $result
+            lassign $result times counts bits closest
+            puts [format "%s: %s s, closest decision %.3g V at cycle %d" $name $times {*}$closest]
+        }
+    }
+
+    # decisions against the baseline and against the tightest tolerance
+    foreach reference {baseline reltol_1e-5} {
+        if {$reference in $failed} {
+            fail "$reference failed, so nothing is compared"
+        }
+    }
+    set baseline [lindex [dict get $results baseline] 2]
+    set tightest [lindex [dict get $results reltol_1e-5] 2]
+    set lines {
+        "| Options | Core-seconds, least (greatest) | ms per cycle | Time points per cycle | Iterations per point | Decisions unlike the baseline | Unlike reltol 1e-5 | Closest decision (uV, cycle) |"
+        "|---|---|---|---|---|---|---|---|"
+    }
+    dict for {name result} $results {
+        if {[lindex $result 0] eq "failed"} {
+            lappend lines "| $name | failed: [lindex $result 1] | | | | | | |"
+            continue
+        }
+        lassign $result times counts bits closest
+        lassign $counts points iterations
+        lappend lines [format "| %s | %.1f (%.1f) | %.0f | %.0f | %.2f | %s | %s | %.0f, %d |" $name \
+            [lindex $times 0] [lindex $times end] [expr {1000.0 * [lindex $times 0] / $cycles}] \
+            [expr {double($points) / $cycles}] [expr {double($iterations) / $points}] \
+            [unlike $bits $baseline] [unlike $bits $tightest] \
+            [expr {1e6 * [lindex $closest 0]}] [lindex $closest 1]]
+    }
+    write_text [file join $outdir cost.md] [join $lines \n]\n
+    puts [join $lines \n]
+    if {[llength $failed]} {
+        fail "[join $failed {, }] failed"
+    }
 }
-dict for {name result} $results {
-    lassign $result seconds bits closest
-    lappend lines [format "| %s | %.1f | %.0f | %s | %s | %.1f, %d |" $name $seconds \
-        [expr {1000.0 * $seconds / $cycles}] [unlike $bits $baseline] [unlike $bits $tightest] \
-        [expr {1e6 * [lindex $closest 0]}] [lindex $closest 1]]
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }
-write_text [file join $outdir cost.md] [join $lines \n]\n
-puts [join $lines \n]

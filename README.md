@@ -35,6 +35,11 @@ rows. `make integrator` runs them on the schematic over the grid from
 integrator's transient in an ideal loop under several simulator options,
 outside CI (`doc/transient_cost.md`).
 
+`make cost` runs the integrator in an ideal loop for 256 cycles under several
+simulator options and writes the processor time of each to
+`build/cost/cost.md`; `doc/transient_cost.md` gives the figures. CI leaves it
+out.
+
 ## Tools
 
 | Tool | Used for |

@@ -31,9 +31,7 @@ grid point. `doc/ota_sizing.md` describes the sizer and its results.
 The integrator (`doc/integrator.md`) and its switched-capacitor common-mode
 feedback (`doc/cmfb.md`) have no layout yet, so signoff cannot judge their
 rows. `make integrator` runs them on the schematic over the grid from
-`signoff/integrator.toml` and fails on any miss. `make cost` times the
-integrator's transient in an ideal loop under several simulator options,
-outside CI (`doc/transient_cost.md`).
+`signoff/integrator.toml` and fails on any miss.
 
 `make cost` runs the integrator in an ideal loop for 256 cycles under several
 simulator options and writes the processor time of each to

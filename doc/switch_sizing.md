@@ -161,6 +161,14 @@ switches (`-switches "s2 s4 s5 s6 s7 c1 c2 c3 c4"`) gave s2, s4, s5, s6, s7,
 c1 and c2 within 0.1 % and c3 and c4, both transmission gates, at +7.7 % and
 +7.6 %.
 
+The levels vcmi, vcmo and vb3 set the node ranges. vcmi comes from the
+OTA's replica formula, which `make proof` already compares with ngspice.
+vb3 was compared once, by a one-off deck run with `signoff sim` at all 42
+points (not committed), with the operating point of the bench's load-unit
+replica in `benches/ota_bias.inc`: the prediction in
+`cells/integrator_predictions.csv` was within 6.6 mV everywhere, worst at
+ss, -40 C, 5.5 V.
+
 ## Limits
 
 - The rule reads each device at 25 mV across it. A switch carries more at

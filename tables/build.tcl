@@ -94,29 +94,36 @@ proc corner_deck {process temps width} {
 # Runs ngspice on the sweep in a folder of its own. An error line, a
 # missing end mark or a non-zero exit stops the build.
 proc run_sweep {folder process temps width} {
+    run_deck $folder $process sweep.sp [corner_deck $process $temps $width]
+}
+
+# Runs a sweep deck of tables/ in a fresh folder with its corner file;
+# returns the log
+proc run_deck {folder label deck corner} {
     file delete -force $folder
     file mkdir $folder
     write_text [file join $folder .spiceinit] [spice_init]
-    write_text [file join $folder corner.spice] [corner_deck $process $temps $width]
-    file copy [file join $::here sweep.sp] [file join $folder sweep.sp]
+    write_text [file join $folder corner.spice] $corner
+    file copy [file join $::here $deck] [file join $folder $deck]
 
     set start [pwd]
     cd $folder
-    set status [catch {exec ngspice -b sweep.sp >& sweep.log << ""} message]
+    set status [catch {exec ngspice -b $deck >& sweep.log << ""} message]
     cd $start
 
     set log [read_text [file join $folder sweep.log]]
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error|no such vector|not available|failed|singular} $line]} {
-            error "tables: $process: ngspice: [string trim $line] (see $folder/sweep.log)"
+            error "tables: $label: ngspice: [string trim $line] (see $folder/sweep.log)"
         }
     }
     if {![regexp -line {^sweep done$} $log]} {
-        error "tables: $process: ngspice stopped before the end of the sweep (see $folder/sweep.log)"
+        error "tables: $label: ngspice stopped before the end of the sweep (see $folder/sweep.log)"
     }
     if {$status} {
-        error "tables: $process: ngspice failed: $message"
+        error "tables: $label: ngspice failed: $message"
     }
+    return $log
 }
 
 # Writes one table: a header that names the generator, the axes and the

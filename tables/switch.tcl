@@ -31,29 +31,7 @@ proc switch_deck {process} {
 }
 
 proc run_switch_sweep {folder process} {
-    file delete -force $folder
-    file mkdir $folder
-    write_text [file join $folder .spiceinit] [spice_init]
-    write_text [file join $folder corner.spice] [switch_deck $process]
-    file copy [file join $::here switch.sp] [file join $folder switch.sp]
-
-    set start [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b switch.sp >& sweep.log << ""} message]
-    cd $start
-
-    set log [read_text [file join $folder sweep.log]]
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|no such vector|not available|failed|singular} $line]} {
-            error "tables: $process switches: ngspice: [string trim $line] (see $folder/sweep.log)"
-        }
-    }
-    if {![regexp -line {^sweep done$} $log]} {
-        error "tables: $process switches: ngspice stopped before the end of the sweep (see $folder/sweep.log)"
-    }
-    if {$status} {
-        error "tables: $process switches: ngspice failed: $message"
-    }
+    set log [run_deck $folder "$process switches" switch.sp [switch_deck $process]]
     set counts [lmap {- count} [regexp -all -inline {No\. of Data Rows : (\d+)} $log] {set count}]
     if {[llength $counts] != [llength $::temps]} {
         error "tables: $folder/sweep.log reports [llength $counts] sweeps, expected [llength $::temps]"

@@ -86,7 +86,9 @@ reference would leave their common mode with nothing to restore it.
 
 The plates meet vcmo at 1.75 V at 3.0 V, where an NMOS switch barely
 conducts (55 kohm for one 5/0.5 um finger at ss, -40 C) and a PMOS gives
-5.3 kohm. At 5.5 V, vcmo is 3.0 V and the PMOS gives 1.8 kohm. Gomtra picks
+5.3 kohm. At 5.5 V, vcmo is 3.0 V and the PMOS gives 1.8 kohm. These come
+from a scratch ngspice sweep of one finger with 25 mV across it (not
+committed); the switch tables hold the same curves. Gomtra picks
 the device from these curves over the whole grid.
 
 ### Drivers and phase timing
@@ -102,11 +104,11 @@ generator and the DAC control will have to give:
 
 | Phase | Rises (mid-edge) | Falls (mid-edge) |
 |---|---|---|
-| ph1e | 0 | 35.56 ns |
-| ph1 | 0.5 ns | 36.56 ns |
-| ph2e | 39.06 ns | 74.63 ns |
-| ph2 | 39.56 ns | 75.63 ns |
-| selp or seln (window dacwin) | 43.56 ns | 75.63 ns |
+| ph1e | 0.25 ns | 35.81 ns |
+| ph1 | 0.75 ns | 36.81 ns |
+| ph2e | 39.31 ns | 74.88 ns |
+| ph2 | 39.81 ns | 75.88 ns |
+| selp or seln (window dacwin) | 43.81 ns | 75.88 ns |
 
 The early phases rise 0.5 ns ahead of their phases, not with them. An NMOS
 on ph2 that takes Cd to vss starts to conduct at a gate voltage near 0.8 V,
@@ -118,10 +120,11 @@ delayed the complements.
 
 The DAC selects rise 4 ns after ph2. At 5.5 V the input plate of Cs can fall
 by 1.7 V and the DAC plate by 3.0 V on the same side at the same edge, and
-the summing node takes that charge before the OTA can slew: together they
-took it to -0.11 V at ss, 125 C in a scratch run of the ideal loop. With the
-DAC 4 ns later the OTA has absorbed most of the Cs charge first, and the same
-run read +0.22 V. The lag counts in the settling time, which is measured
+the summing node takes that charge before the OTA can slew. In scratch
+runs of the ideal loop at ss, 125 C, 5.5 V (not committed), the summing node
+went to -0.11 V before the cell had its reference decoupling and junctions,
+and to +0.002 V with them. With the DAC 4 ns later the OTA has absorbed most
+of the Cs charge first, and the second run read +0.22 V. The lag counts in the settling time, which is measured
 from the start of phase 2.
 
 ### Reference decoupling

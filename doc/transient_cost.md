@@ -9,9 +9,9 @@ schematic today and which simulator options move that cost.
 
 `make cost` runs `tclsh benches/int_cost.tcl build/cost`, which simulates
 `benches/int_cost.sp` once for each option set below. The deck holds the
-integrator schematic (`cells/integrator.spice` from the hand sizes, with
-`cells/ota.spice`, `cells/cmfb.spice` and the bias replicas of
-`benches/ota_bias.inc`: 48 transistor instances and 10 MIM arrays) in an
+integrator schematic (`cells/integrator.spice` from Gomtra's switch sizes,
+with `cells/ota.spice`, `cells/cmfb.spice` and the bias replicas of
+`benches/ota_bias.inc`: 50 transistor instances and 12 MIM arrays) in an
 ideal loop. The comparator takes the sign of outp - outn at the rise of ph1
 and the DAC selects a rail in the next ph2, both as bench B-sources
 (`benches/int_loop.inc`). The input is a -3 dBFS sine at bin 7 of 2048
@@ -37,25 +37,28 @@ which shows how near the run came to a tie.
 
 ## Results
 
-From `make cost` at commit 644dec2 on branch int-benches (`build/cost/cost.md`):
+From `make cost` at commit f347423 (`build/cost/cost.md`), one set after
+another on one core:
 
 | Options | Core-seconds, least (greatest) | ms per cycle | Time points per cycle | Iterations per point | Decisions unlike the baseline | Unlike reltol 1e-5 | Closest decision (uV, cycle) |
 |---|---|---|---|---|---|---|---|
-| baseline | 33.7 (43.9) | 132 | 252 | 3.16 | none | 6 (first at 53) | 432, 155 |
-| reltol 1e-4 | 58.6 (72.5) | 229 | 392 | 3.26 | 6 (first at 53) | none | 750, 53 |
-| reltol 1e-5 | 112.0 (125.8) | 437 | 674 | 3.42 | 6 (first at 53) | none | 1320, 53 |
-| tmax 0.2 ns | 60.2 (65.7) | 235 | 466 | 2.56 | 4 (first at 114) | 2 (first at 53) | 706, 53 |
-| tmax 1 ns | 33.4 (36.6) | 131 | 184 | 3.45 | 8 (first at 53) | 2 (first at 165) | 1924, 165 |
-| tmax 2 ns | 26.5 (28.1) | 104 | 150 | 3.59 | 10 (first at 53) | 4 (first at 165) | 242, 174 |
-| gear | 40.0 (47.3) | 156 | 291 | 2.97 | 6 (first at 53) | none | 1183, 53 |
-| KLU | 38.5 (44.5) | 150 | 252 | 3.19 | none | 6 (first at 53) | 1605, 155 |
-| XSPICE comparator and DAC | 57.5 (60.0) | 225 | 394 | 3.09 | 6 (first at 53) | none | 230, 53 |
-| gear, tmax 2 ns | 31.3 (35.9) | 122 | 195 | 3.48 | 6 (first at 53) | none | 761, 165 |
+| baseline | 44.9 (45.9) | 175 | 278 | 3.05 | none | 2 (first at 118) | 675, 118 |
+| reltol 1e-4 | 70.7 (77.1) | 276 | 452 | 3.29 | 2 (first at 118) | none | 857, 118 |
+| reltol 1e-5 | 103.7 (127.6) | 405 | 807 | 3.39 | 2 (first at 118) | none | 480, 218 |
+| tmax 0.2 ns | 52.8 (57.9) | 206 | 481 | 2.67 | none | 2 (first at 118) | 393, 199 |
+| tmax 1 ns | 27.2 (28.1) | 106 | 210 | 3.36 | 4 (first at 118) | 2 (first at 218) | 1230, 218 |
+| tmax 2 ns | 28.8 (30.5) | 113 | 179 | 3.57 | 4 (first at 118) | 2 (first at 218) | 2030, 243 |
+| gear | 42.9 (55.3) | 168 | 322 | 3.06 | none | 2 (first at 118) | 2584, 218 |
+| KLU | 41.3 (45.5) | 161 | 277 | 3.12 | 2 (first at 118) | none | 119, 218 |
+| XSPICE comparator and DAC | 53.7 (60.2) | 210 | 419 | 3.11 | none | 2 (first at 118) | 1993, 118 |
+| gear, tmax 2 ns | 30.4 (33.0) | 119 | 231 | 3.45 | 2 (first at 118) | none | 370, 218 |
 
-In the run at commit 5bcc2d6 the same sets took between 6 % less and 38 %
-more time than here (the baseline 46.6 s), with the same counts. So rows
-whose times differ by less than about 30 % cannot be told apart by time,
-and the counts below decide.
+The first sizes (hand sizes, 48 transistors, no junctions on the switches,
+one 25 fF unit of Cr) took 33.7 s at the baseline in `make cost` at commit
+644dec2 of the study's branch, 132 ms per cycle. Runs of the same sets on
+that branch moved by 6 % less to 38 % more time with the same counts, so
+rows whose times differ by less than about 30 % cannot be told apart by
+time, and the counts below decide.
 
 ## What moves the cost
 
@@ -66,59 +69,59 @@ point) are the figure to compare:
 
 | Options | Iterations per cycle | Against the baseline |
 |---|---|---|
-| baseline | 796 | 1.00 |
-| reltol 1e-4 | 1278 | 1.61 |
-| reltol 1e-5 | 2305 | 2.90 |
-| tmax 0.2 ns | 1193 | 1.50 |
-| tmax 1 ns | 635 | 0.80 |
-| tmax 2 ns | 539 | 0.68 |
-| gear | 864 | 1.09 |
-| KLU | 804 | 1.01 |
-| XSPICE | 1217 | 1.53 |
-| gear, tmax 2 ns | 679 | 0.85 |
+| baseline | 848 | 1.00 |
+| reltol 1e-4 | 1487 | 1.75 |
+| reltol 1e-5 | 2736 | 3.23 |
+| tmax 0.2 ns | 1284 | 1.51 |
+| tmax 1 ns | 706 | 0.83 |
+| tmax 2 ns | 639 | 0.75 |
+| gear | 985 | 1.16 |
+| KLU | 864 | 1.02 |
+| XSPICE | 1303 | 1.54 |
+| gear, tmax 2 ns | 797 | 0.94 |
 
-The tolerance and the time step ceiling moved the cost. Each tenfold cut in
-reltol adds 55 to 70 % more time points. A ceiling of 0.2 ns nearly doubles
-them, while 2 ns saves a third of the iterations. Between the phase edges
-the circuit is slow, so ngspice steps at the ceiling there, and the edges
-take about 100 time points per cycle of their own at any ceiling (252 points
-at 0.5 ns are 156 at the ceiling and 96 more).
+The tolerance and the time step ceiling moved the cost. Reltol 1e-4 takes
+63 % more time points than the default and 1e-5 another 79 %. A ceiling of
+0.2 ns takes 73 % more, while 1 ns and 2 ns save 17 and 25 % of the
+iterations. Between the phase edges the circuit is slow, so ngspice steps at
+the ceiling there, and the edges take over 100 time points per cycle of their
+own at any ceiling (278 points at 0.5 ns are 156 at the ceiling and 122
+more).
 
-The method and the solver did not move the cost. Gear takes 15 % more time
-points than trapezoidal integration and fewer iterations per point. KLU
+The method and the solver did not move the cost. Gear takes 16 % more time
+points than trapezoidal integration at the same iterations per point. KLU
 solves the same points with nearly the same iterations, and its times lie
 inside the noise: the matrix is small, and device evaluation takes most of
-an iteration. KLU is not safe on these decks
-either. With gear and a 2 ns ceiling it stopped at 3.28 us with "Timestep
-too small" at node ibias (`make cost` at commit 5bcc2d6), and the
-summing-node bench (`benches/int_vsum.sp`) failed the same way at every
-point with KLU in a version before the one committed, so every bench here
-keeps Sparse.
+an iteration. KLU is not safe on these decks either. With gear and a 2 ns
+ceiling it stopped at 3.28 us with "Timestep too small" at node ibias
+(`make cost` at commit 5bcc2d6 of the study's branch), and the summing-node
+bench (`benches/int_vsum.sp`) failed the same way at every point with KLU
+in a version before the one committed, so every bench here keeps Sparse.
 
-The XSPICE comparator and DAC cost half as much again as the B-sources,
-because the bridges' events add about 140 time points per cycle. They give
-no saving while the loop around the integrator is this small.
+The XSPICE comparator and DAC cost a fifth more than the B-sources, because
+the bridges' events add about 140 time points per cycle. They give no saving
+while the loop around the integrator is this small.
 
 ## Whether the output changes
 
-Every set decides as the others do in the first 53 cycles (0 to 52). At
-cycle 53 the baseline decides unlike reltol 1e-4 and 1e-5, gear and the
-XSPICE loop, where the comparator input is between 0.2 and 1.3 mV in those
-runs. So the settings differ by the order of 1 mV on the integrator output
-after some 50 cycles. The loop corrects each flip in the next cycle: the
-baseline differs from reltol 1e-5 in cycles 53, 54, 114, 115, 155 and 156,
-and KLU decides exactly as the baseline.
-
-Trapezoidal integration with a ceiling of 1 ns or 2 ns differs from reltol
-1e-5 in 2 and 4 decisions (cycles 165 and 166, and 174 and 175 as well). Gear with a 2 ns ceiling decides exactly as
-reltol 1e-5 does, at 85 % of the baseline's iterations, so it is the
+Every set decides as the others do in the first 118 cycles (0 to 117). At
+cycle 118 the baseline, gear, tmax 0.2 ns and the XSPICE loop decide unlike
+reltol 1e-4 and 1e-5, KLU and gear with a 2 ns ceiling, and the loop
+corrects the flip in the next cycle. The comparator input at the closest
+decision of each run is between 0.1 and 2.6 mV, so the settings differ by the
+order of 1 mV on the integrator output after some 100 cycles. Trapezoidal
+integration with a ceiling of 1 ns or 2 ns differs from reltol 1e-5 in two
+more decisions from cycle 218 on. Gear with a 2 ns ceiling decides exactly
+as reltol 1e-5 does, at 94 % of the baseline's iterations, so it is the
 cheapest set here that keeps the tight bitstream.
 
 ## Against the budget
 
-At the baseline's 132 ms per cycle, the 2100 cycles of the FFT run take
-about 280 s (4.6 core-minutes) on the schematic integrator alone. Gear with
-a 2 ns ceiling brings this to about 260 s, and the budget is 150 s. The
-comparator, the clock generator and the extracted parasitics will all add
-to it, so the device count of the switch network and its drivers still has
-to come down, or the budget in R3-2 has to be revisited with this figure.
+At the baseline's 175 ms per cycle, the 2100 cycles of the FFT run take
+about 370 s (6.1 core-minutes) on the schematic integrator alone. Gear with
+a 2 ns ceiling brings this to about 250 s, and the budget is 150 s (71 ms per
+cycle). The comparator, the clock generator and the extracted parasitics
+will all add to it, and the extracted OTA alone has 202 fingers where the
+schematic has 10 devices, so the device count of the switch network, its
+drivers and the OTA's layout has to come down before the modulator issue
+measures the FFT run.

@@ -49,8 +49,34 @@ proc chosen_points {options} {
     return $points
 }
 
-proc size_command {arguments} {
+# Paths in the first lines are the project's, wherever the run writes
+proc generator {input_path} {
     global root
+    return "gomtra/gomtra.tcl from [string map [list $root/ {}] [file normalize $input_path]]"
+}
+
+proc write_outputs {options block sizes predictions} {
+    set out [dict get $options -out]
+    file mkdir $out
+    write_text [file join $out ${block}_sizes.tcl] $sizes
+    write_text [file join $out ${block}_predictions.csv] $predictions
+}
+
+proc since {started} {
+    format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+# Misses that the sizing input and signoff/pending do not explain, one line
+# each on stderr; the exit status
+proc unexplained {input misses options} {
+    set left [gomtra::sizer::unexplained $input $misses [dict get $options -pending]]
+    foreach line $left {
+        puts stderr "gomtra: $line"
+    }
+    expr {[llength $left] ? 1 : 0}
+}
+
+proc size_command {arguments} {
     lassign [sizing_options $arguments] input_path options
 
     set started [clock milliseconds]
@@ -58,23 +84,13 @@ proc size_command {arguments} {
     set points [chosen_points $options]
     lassign [gomtra::sizer::size $input [dict get $options -tables] $points] design results misses
 
-    # Paths in the first lines are the project's, wherever the run writes
-    set shown [string map [list $root/ {}] [file normalize $input_path]]
-    set generator "gomtra/gomtra.tcl from $shown"
+    set generator [generator $input_path]
     set block [dict get $input block]
-    set out [dict get $options -out]
-    file mkdir $out
-    write_text [file join $out ${block}_sizes.tcl] [gomtra::sizer::sizes_text $design $input $generator]
-    write_text [file join $out ${block}_predictions.csv] \
+    write_outputs $options $block [gomtra::sizer::sizes_text $design $input $generator] \
         [gomtra::sizer::predictions_text $results $misses $generator]
     gomtra::sizer::report $design $results $misses stdout
-    puts "gomtra: sized $block at [llength $points] grid points in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
-
-    set left [gomtra::sizer::unexplained $input $misses [dict get $options -pending]]
-    foreach line $left {
-        puts stderr "gomtra: $line"
-    }
-    expr {[llength $left] ? 1 : 0}
+    puts "gomtra: sized $block at [llength $points] grid points in [since $started] s"
+    unexplained $input $misses $options
 }
 
 proc predict_command {arguments} {
@@ -99,7 +115,6 @@ proc predict_command {arguments} {
 }
 
 proc switches_command {arguments} {
-    global root
     lassign [sizing_options $arguments] input_path options
 
     set started [clock milliseconds]
@@ -107,23 +122,13 @@ proc switches_command {arguments} {
     set points [chosen_points $options]
     lassign [gomtra::switches::size $input [dict get $options -tables] $points] levels switches drivers
 
-    set shown [string map [list $root/ {}] [file normalize $input_path]]
-    set generator "gomtra/gomtra.tcl from $shown"
+    set generator [generator $input_path]
     set block [dict get $input block]
-    set out [dict get $options -out]
-    file mkdir $out
-    write_text [file join $out ${block}_sizes.tcl] \
-        [gomtra::switches::sizes_text $input $switches $drivers $generator]
-    write_text [file join $out ${block}_predictions.csv] \
+    write_outputs $options $block [gomtra::switches::sizes_text $input $switches $drivers $generator] \
         [gomtra::switches::predictions_text $points $levels $switches $drivers $generator]
     set misses [gomtra::switches::report $input $switches $drivers stdout]
-    puts "gomtra: sized the switches of $block at [llength $points] grid points in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
-
-    set left [gomtra::sizer::unexplained $input $misses [dict get $options -pending]]
-    foreach line $left {
-        puts stderr "gomtra: $line"
-    }
-    expr {[llength $left] ? 1 : 0}
+    puts "gomtra: sized the switches of $block at [llength $points] grid points in [since $started] s"
+    unexplained $input $misses $options
 }
 
 set commands {size size_command predict predict_command switches switches_command}

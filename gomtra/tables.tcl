@@ -5,27 +5,36 @@
 #   gomtra::look_up $nch VGS GM_ID 12 L 1 VDS 0.5
 #
 # Outputs are a table column (ID_W GM_ID GDS_ID GMB_ID FT VDSAT VTH CGG_W
-# CGS_W CGD_W CDB_W), VGS, or a ratio of ID GM GDS GMB CGG CGS CGD CDB W such
-# as GM_CGG or GM_GDS. As in the gm/ID starter kit, L defaults to the
-# shortest length, VDS to half the table's supply and VSB to 0. PMOS values
-# are magnitudes: VGS is VSG, VDS is VSD and VSB is VBS.
+# CGS_W CGD_W CDB_W CDG_W CDS_W CSS_W ISUB_ID GSUB_ID), VGS, or a ratio of
+# ID GM GDS GMB ISUB GSUB CGG CGS CGD CDB CDG CDS CSS W such as GM_CGG,
+# GM_GDS or GSUB_GDS. As in
+# the gm/ID starter kit, L defaults to the shortest length, VDS to half the
+# supply and VSB to 0. PMOS values are magnitudes: VGS is VSG, VDS is VSD
+# and VSB is VBS.
 
 namespace eval gomtra {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kits {sky130A}
     variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5}
-    variable columns {VGS VDS VSB ID_W GM_ID GDS_ID GMB_ID FT VDSAT VTH CGG_W CGS_W CGD_W CDB_W}
-    variable quantities {ID_W GM_ID GDS_W GMB_ID FT VDSAT VTH CGG_W CGS_W CGD_W CDB_W}
+    variable supplies {3 5.5}
+    variable columns {VGS VDS VSB ID_W GM_ID GDS_ID GMB_ID FT VDSAT VTH CGG_W CGS_W CGD_W CDB_W
+        CDG_W CDS_W CSS_W ISUB_ID GSUB_ID}
+    variable quantities {ID_W GM_ID GDS_W GMB_ID FT VDSAT VTH CGG_W CGS_W CGD_W CDB_W
+        CDG_W CDS_W CSS_W ISUB_W GSUB_W}
 
     # Quantities interpolated as logarithms: drain current and fT rise
-    # exponentially with VGS in weak inversion, and gds moves by decades
-    # with VDS near the saturation edge. Along VDS the current is close to
-    # linear in triode, so only gds is taken as a logarithm there.
-    variable log_along_vgs {ID_W GDS_W FT}
-    variable log_along_vds {GDS_W}
+    # exponentially with VGS in weak inversion, gds moves by decades with
+    # VDS near the saturation edge, and the substrate current and its slope
+    # rise exponentially with VDS and steeply with VGS. Along VDS the drain
+    # current is close to linear in triode, so it stays linear there.
+    variable log_along_vgs {ID_W GDS_W FT ISUB_W GSUB_W}
+    variable log_along_vds {GDS_W ISUB_W GSUB_W}
 
-    # sheets: path -> dict with the file's grid and its columns
+    # files: path -> the file's rows, checked; sheets: path and supply ->
+    # the grid of the rows inside the supply
+    variable files
     variable sheets
+    array set files {}
     array set sheets {}
 }
 
@@ -41,6 +50,7 @@ proc gomtra::tag {value} {
 proc gomtra::load_tables {device args} {
     variable kits
     variable devices
+    variable supplies
     variable root
     set options [dict create -corner {} -temp {} -vdd {} -kit sky130A \
         -dir [file join $root build tables] -width {}]
@@ -68,13 +78,16 @@ proc gomtra::load_tables {device args} {
             fail "load_tables: $name must be a number, not '[dict get $options $name]'"
         }
     }
-    set pattern [format "%s_%s_t%s_v%g_l*" $device ${-corner} [format %g ${-temp}] ${-vdd}]
+    set pattern [format "%s_%s_t%s_l*" $device ${-corner} [format %g ${-temp}]]
     if {${-width} ne ""} {
         append pattern _w[tag ${-width}]
     }
-    set paths [glob -nocomplain -directory ${-dir} $pattern.tbl.xz $pattern.tbl]
+    set paths [glob -nocomplain -directory ${-dir} $pattern.tbl.zst $pattern.tbl]
     if {${-width} eq ""} {
         set paths [lsearch -all -inline -not -regexp $paths {_w\d+\.tbl}]
+    }
+    if {[lsearch -exact -real $supplies ${-vdd}] < 0} {
+        set paths {}
     }
     if {![llength $paths]} {
         fail "load_tables: no table for $device at corner ${-corner}, ${-temp} C, ${-vdd} V in ${-dir} (make tables builds them)"
@@ -89,8 +102,11 @@ proc gomtra::load_tables {device args} {
 }
 
 proc gomtra::read_table {path} {
-    if {[string match *.xz $path]} {
-        if {[catch {exec xz -dc $path} text]} {
+    # zstd skips a file it is given by a symbolic link, so it reads stdin
+    set tools {.zst {zstd -dcq} .xz {xz -dc}}
+    set extension [file extension $path]
+    if {[dict exists $tools $extension]} {
+        if {[catch {exec {*}[dict get $tools $extension] < $path} text]} {
             fail "table $path is truncated or corrupt: [lindex [split $text \n] 0]"
         }
     } else {
@@ -101,14 +117,13 @@ proc gomtra::read_table {path} {
     return $text
 }
 
-# Parses one table file into its grid: VSB, VDS and VGS values and, for every
-# VSB and VDS, each column as a list along VGS. The header must name the
-# file's own kit, device, corner, temperature, supply and length, every row
-# must hold 14 numbers, and the rows must fill the whole grid.
 # A table row of count numbers, or a failure naming the table and line
 proc gomtra::numeric_row {what number line count} {
-    if {[catch {llength $line} found] || $found != $count} {
+    if {[catch {llength $line} found]} {
         fail "$what, line $number: garbled row '[string trim $line]'"
+    }
+    if {$found != $count} {
+        fail "$what, line $number: garbled row '[string trim $line]' ($found numbers, not $count)"
     }
     foreach value $line {
         if {![string is double -strict $value]} {
@@ -117,44 +132,66 @@ proc gomtra::numeric_row {what number line count} {
     }
 }
 
-proc gomtra::sheet {handle length} {
-    variable sheets
+# The rows of one table file, each checked. The header must name the file's
+# own kit, device, corner, temperature and length, and the column line
+# every column; every row must hold one number for each column.
+proc gomtra::table_rows {handle length path} {
+    variable files
     variable columns
-    set path [dict get $handle lengths $length]
-    if {[info exists sheets($path)]} {
-        return $sheets($path)
+    if {[info exists files($path)]} {
+        return $files($path)
     }
-    set text [read_table $path]
-    set lines [split [string trimright $text \n] \n]
+    set lines [split [string trimright [read_table $path] \n] \n]
 
-    set expected [format "kit %s device %s corner %s temp %s vdd %s length %s" \
+    set expected [format "kit %s device %s corner %s temp %s length %s" \
         [dict get $handle kit] [dict get $handle device] [dict get $handle corner] \
-        [format %g [dict get $handle temp]] [format %g [dict get $handle vdd]] [format %g $length]]
+        [format %g [dict get $handle temp]] [format %g $length]]
     foreach line [lrange $lines 0 3] {
         if {[string index $line 0] ne "#"} {
             fail "table $path: header ends early at '$line'"
         }
     }
     set described [lindex $lines 1]
-    if {![regexp {^# kit (\S+) device (\S+) corner (\S+) temp (\S+) vdd (\S+) length (\S+)} \
-            $described -> kit device corner temp vdd file_length]
-        || ![string is double -strict $temp] || ![string is double -strict $vdd]
-        || ![string is double -strict $file_length]
-        || [format "kit %s device %s corner %s temp %g vdd %g length %g" \
-            $kit $device $corner $temp $vdd $file_length] ne $expected} {
-        fail "table $path: header '[string range $described 2 end]' does not match $expected"
+    if {![regexp {^# kit (\S+) device (\S+) corner (\S+) temp (\S+) length (\S+) width } \
+            $described -> kit device corner temp file_length]
+        || ![string is double -strict $temp] || ![string is double -strict $file_length]
+        || [format "kit %s device %s corner %s temp %g length %g" \
+            $kit $device $corner $temp $file_length] ne $expected} {
+        fail "table $path, line 2: header '[string range $described 2 end]' does not match $expected"
     }
     if {[lindex $lines 3] ne "# [join $columns { }]"} {
-        fail "table $path: column line '[lindex $lines 3]' is not '# [join $columns { }]'"
+        fail "table $path, line 4: column line '[lindex $lines 3]' is not '# [join $columns { }]'"
     }
 
-    set buckets {}
+    set rows {}
     set number 4
+    set count [llength $columns]
     foreach line [lrange $lines 4 end] {
         incr number
-        numeric_row "table $path" $number $line 14
-        lassign $line gate drain body
-        dict lappend buckets [list $body $drain] $line
+        numeric_row "table $path" $number $line $count
+        lappend rows $line
+    }
+    set files($path) $rows
+}
+
+# The grid of one length inside the handle's supply: VSB, VDS and VGS values
+# and, for every VSB and VDS, its rows along VGS and their gm/ID. A 3 V
+# handle reads the rows of the file with VGS and VDS up to 3 V; the rows
+# must fill the whole grid.
+proc gomtra::sheet {handle length} {
+    variable sheets
+    set path [dict get $handle lengths $length]
+    set vdd [dict get $handle vdd]
+    if {[info exists sheets($path,$vdd)]} {
+        return $sheets($path,$vdd)
+    }
+    set limit [expr {$vdd + 1e-9}]
+    set buckets {}
+    foreach row [table_rows $handle $length $path] {
+        lassign $row gate drain body
+        if {$gate <= $limit && $drain <= $limit} {
+            dict lappend buckets [list $body $drain] $row
+        }
     }
 
     set bodies [lsort -real -unique [lmap key [dict keys $buckets] {lindex $key 0}]]
@@ -169,11 +206,9 @@ proc gomtra::sheet {handle length} {
         } elseif {$these ne $gates} {
             fail "table $path is not a whole grid: VSB [lindex $key 0], VDS [lindex $key 1] has [llength $these] VGS points, not [llength $gates]"
         }
-        set table {}
-        foreach column $columns index [lsearch -all $columns *] {
-            dict set table $column [lmap row $rows {lindex $row $index}]
-        }
-        dict set grid column [lsearch -exact -real $bodies [lindex $key 0]],[lsearch -exact -real $drains [lindex $key 1]] $table
+        set place [lsearch -exact -real $bodies [lindex $key 0]],[lsearch -exact -real $drains [lindex $key 1]]
+        dict set grid rows $place $rows
+        dict set grid ratios $place [lmap row $rows {lindex $row 4}]
     }
     if {[dict size $buckets] != [llength $bodies] * [llength $drains]} {
         fail "table $path is not a whole grid: [dict size $buckets] VSB and VDS pairs, not [llength $bodies] x [llength $drains]"
@@ -182,8 +217,7 @@ proc gomtra::sheet {handle length} {
         fail "table $path repeats a VGS point"
     }
     dict set grid gates $gates
-    set sheets($path) $grid
-    return $grid
+    set sheets($path,$vdd) $grid
 }
 
 # interpolation
@@ -259,26 +293,31 @@ proc gomtra::neighbours {xs x} {
     return $result
 }
 
-# Every quantity of one VDS column at a VGS
+# Every quantity of one VDS column at a VGS, from the four rows around it
 proc gomtra::in_column {grid body drain gate {wanted {}}} {
     variable quantities
+    variable columns
     if {$wanted eq ""} {
         set wanted $quantities
     }
-    set table [dict get $grid column $body,$drain]
     set gates [dict get $grid gates]
-    set id [dict get $table ID_W]
+    set rows [dict get $grid rows $body,$drain]
+    set used [neighbours $gates $gate]
+    set xs [lmap k $used {lindex $gates $k}]
+    set rows [lmap k $used {lindex $rows $k}]
     set values {}
     foreach quantity $wanted {
         switch $quantity {
-            GDS_W {
-                set ys [lmap ratio [dict get $table GDS_ID] current $id {expr {$ratio * $current}}]
+            GDS_W - ISUB_W - GSUB_W {
+                set index [lsearch -exact $columns [string map {_W _ID} $quantity]]
+                set ys [lmap row $rows {expr {[lindex $row $index] * [lindex $row 3]}}]
             }
             default {
-                set ys [dict get $table $quantity]
+                set index [lsearch -exact $columns $quantity]
+                set ys [lmap row $rows {lindex $row $index}]
             }
         }
-        dict set values $quantity [along $quantity vgs $gates $ys $gate]
+        dict set values $quantity [along $quantity vgs $xs $ys $gate]
     }
     return $values
 }
@@ -332,9 +371,8 @@ proc gomtra::fixed_gate {gate grid body column} {
 # the gm/ID peak. A target above the peak or below the value at the highest
 # VGS is outside the table.
 proc gomtra::gate_at_ratio {target where grid body column} {
-    set table [dict get $grid column $body,$column]
     set gates [dict get $grid gates]
-    set ratios [dict get $table GM_ID]
+    set ratios [dict get $grid ratios $body,$column]
     set peak 0
     foreach ratio $ratios index [lsearch -all $ratios *] {
         if {$ratio > [lindex $ratios $peak]} {
@@ -396,15 +434,17 @@ proc gomtra::across_bodies {quantity bodies ys body} {
 }
 
 proc gomtra::output {values name where} {
-    set direct {ID_W GM_ID GMB_ID FT VDSAT VTH CGG_W CGS_W CGD_W CDB_W VGS VDS VSB}
+    set direct {ID_W GM_ID GMB_ID FT VDSAT VTH CGG_W CGS_W CGD_W CDB_W CDG_W CDS_W CSS_W VGS VDS VSB}
     if {$name in $direct} {
         return [dict get $values $name]
     }
     set id [dict get $values ID_W]
     set base [dict create ID $id GM [expr {[dict get $values GM_ID] * $id}] \
         GDS [dict get $values GDS_W] GMB [expr {[dict get $values GMB_ID] * $id}] \
+        ISUB [dict get $values ISUB_W] GSUB [dict get $values GSUB_W] \
         CGG [dict get $values CGG_W] CGS [dict get $values CGS_W] \
-        CGD [dict get $values CGD_W] CDB [dict get $values CDB_W] W 1.0]
+        CGD [dict get $values CGD_W] CDB [dict get $values CDB_W] CDG [dict get $values CDG_W] CDS [dict get $values CDS_W] \
+        CSS [dict get $values CSS_W] W 1.0]
     if {![regexp {^([A-Z]+)_([A-Z]+)$} $name -> top bottom]
             || ![dict exists $base $top] || ![dict exists $base $bottom]} {
         fail "look_up: unknown output '$name' $where"

@@ -23,7 +23,7 @@ proc case_tables {folder} {
 
 # the row of the committed sample at a grid point, as a dict
 proc sample_row {device gate drain body} {
-    set text [read_file [file join $::cases ${device}_ss_t125_v3_l1000.tbl]]
+    set text [read_file [file join $::cases ${device}_ss_t125_l1000.tbl]]
     set names [lrange [lindex [split $text \n] 3] 1 end]
     foreach line [lrange [split [string trim $text] \n] 4 end] {
         if {[lindex $line 0] == $gate && [lindex $line 1] == $drain && [lindex $line 2] == $body} {
@@ -43,22 +43,26 @@ test sample-grid-point {at a grid point every column is the row's own value} -bo
     set row [sample_row nfet_g5v0d10v5 0.9 0.25 0]
     set handle [sample nfet_g5v0d10v5]
     set worst 0
-    foreach name {ID_W GM_ID GDS_ID GMB_ID FT VDSAT VTH CGG_W CGS_W CGD_W CDB_W} {
+    foreach name {ID_W GM_ID GDS_ID GMB_ID FT VDSAT VTH CGG_W CGS_W CGD_W CDB_W CDG_W CDS_W CSS_W ISUB_ID GSUB_ID} {
         set read [gomtra::look_up $handle $name VGS 0.9 L 1 VDS 0.25 VSB 0]
         set worst [expr {max($worst, [relative $read [dict get $row $name]])}]
     }
     expr {$worst < 1e-9}
 } -result 1
 
-test sample-ratios {GM_GDS and GM_CGG from the columns, to their four digits} -body {
+test sample-ratios {GM_GDS, GSUB_GDS, GSUB_W and GM_CGG from the columns, to their four digits} -body {
     set row [sample_row pfet_g5v0d10v5 0.9 0.25 0.25]
     set handle [sample pfet_g5v0d10v5]
     list \
         [expr {[relative [gomtra::look_up $handle GM_GDS VGS 0.9 L 1 VDS 0.25 VSB 0.25] \
             [expr {[dict get $row GM_ID] / [dict get $row GDS_ID]}]] < 1e-9}] \
+        [expr {[relative [gomtra::look_up $handle GSUB_GDS VGS 0.9 L 1 VDS 0.25 VSB 0.25] \
+            [expr {[dict get $row GSUB_ID] / [dict get $row GDS_ID]}]] < 1e-9}] \
+        [expr {[relative [gomtra::look_up $handle GSUB_W VGS 0.9 L 1 VDS 0.25 VSB 0.25] \
+            [expr {[dict get $row GSUB_ID] * [dict get $row ID_W]}]] < 1e-9}] \
         [expr {[relative [gomtra::look_up $handle GM_CGG VGS 0.9 L 1 VDS 0.25 VSB 0.25] \
             [expr {2 * acos(-1) * [dict get $row FT]}]] < 2e-3}]
-} -result {1 1}
+} -result {1 1 1 1}
 
 test sample-gm-id-on-grid {the gm/ID lookup returns the row's own VGS} -body {
     set row [sample_row nfet_g5v0d10v5 0.9 0.25 0.5]
@@ -174,15 +178,31 @@ test fail-temperature {a temperature with no table fails} -body {
 
 test fail-garbled {a garbled row fails with its line} -body {
     gomtra::look_up [case_tables tables_garbled] ID_W VGS 0.9 L 1 VDS 0.25
-} -returnCodes error -match glob -result "table */nfet_g5v0d10v5_ss_t125_v3_l1000.tbl, line 40: '1.2.3e+01' is not a number"
+} -returnCodes error -match glob -result "table */nfet_g5v0d10v5_ss_t125_l1000.tbl, line 40: '1.2.3e+01' is not a number"
+
+test fail-garbled-new-column {a garbled substrate slope fails with its line} -body {
+    gomtra::look_up [case_tables tables_garbled_gsub] ID_W VGS 0.9 L 1 VDS 0.25
+} -returnCodes error -match glob -result "table */nfet_g5v0d10v5_ss_t125_l1000.tbl, line 61: '2.891-14' is not a number"
+
+test fail-missing-column {a table without the GSUB_ID column fails at its column line} -body {
+    gomtra::look_up [case_tables tables_no_gsub] ID_W VGS 0.9 L 1 VDS 0.25
+} -returnCodes error -match glob -result "table */nfet_g5v0d10v5_ss_t125_l1000.tbl, line 4: column line '# VGS * CSS_W ISUB_ID' is not '# VGS * CSS_W ISUB_ID GSUB_ID'"
+
+test fail-missing-value {a row one value short fails with its line} -body {
+    gomtra::look_up [case_tables tables_short_row] ID_W VGS 0.9 L 1 VDS 0.25
+} -returnCodes error -match glob -result "table */nfet_g5v0d10v5_ss_t125_l1000.tbl, line 12: garbled row '*' (18 numbers, not 19)"
 
 test fail-truncated {a truncated file fails} -body {
     gomtra::look_up [case_tables tables_truncated] ID_W VGS 0.9 L 1 VDS 0.25
-} -returnCodes error -match glob -result "table */nfet_g5v0d10v5_ss_t125_v3_l1000.tbl.xz is truncated or corrupt: *"
+} -returnCodes error -match glob -result "table */nfet_g5v0d10v5_ss_t125_l1000.tbl.zst is truncated or corrupt: *"
 
 test fail-header {a header naming another corner fails} -body {
     gomtra::look_up [case_tables tables_header] ID_W VGS 0.9 L 1 VDS 0.25
-} -returnCodes error -match glob -result "table *: header 'kit sky130A device nfet_g5v0d10v5 corner ff *' does not match *"
+} -returnCodes error -match glob -result "table *, line 2: header 'kit sky130A device nfet_g5v0d10v5 corner ff *' does not match *"
+
+test fail-supply {a supply the tables are not built for fails} -body {
+    gomtra::load_tables nfet_g5v0d10v5 -corner ss -temp 125 -vdd 4 -dir $cases
+} -returnCodes error -match glob -result "load_tables: no table for nfet_g5v0d10v5 at corner ss, 125 C, 4 V in *"
 
 test fail-hole {a grid with one row missing fails} -body {
     gomtra::look_up [case_tables tables_hole] ID_W VGS 0.9 L 1 VDS 0.25
@@ -206,35 +226,121 @@ test fail-number {a value that is not a number fails} -body {
 
 # the build's own checks
 
+proc sample_rows {} {
+    lrange [split [string trim [read_file [file join $::cases nfet_g5v0d10v5_ss_t125_l1000.tbl]]] \n] 4 end
+}
+
 test build-rows-short {a row file one row short of the sweep fails} -body {
     set folder [file join $root build tests tables]
     file mkdir $folder
-    set text [read_file [file join $cases nfet_g5v0d10v5_ss_t125_v3_l1000.tbl]]
-    set rows [join [lrange [split [string trim $text] \n] 4 end-1] \n]\n
-    write_table $rows short.rows $folder/short.tbl.xz nfet_g5v0d10v5 ss 125 3 1 5 220
+    write_table [join [lrange [sample_rows] 0 end-1] \n]\n short.rows $folder/short.tbl.zst \
+        nfet_g5v0d10v5 ss 125 1 5 220
 } -returnCodes error -result "tables: short.rows has 219 rows, ngspice swept 220 points"
 
 test build-rows-nan {a value ngspice could not compute fails} -body {
     set folder [file join $root build tests tables]
     file mkdir $folder
-    set rows [lrange [split [string trim [read_file [file join $cases nfet_g5v0d10v5_ss_t125_v3_l1000.tbl]]] \n] 4 end]
+    set rows [sample_rows]
     lset rows 7 [lreplace [lindex $rows 7] 4 4 nan]
-    write_table [join $rows \n]\n nan.rows $folder/nan.tbl.xz nfet_g5v0d10v5 ss 125 3 1 5 220
+    write_table [join $rows \n]\n nan.rows $folder/nan.tbl.zst nfet_g5v0d10v5 ss 125 1 5 220
 } -returnCodes error -result "tables: nan.rows has a value ngspice could not compute (nan)"
 
 test build-sweep-count {a log with fewer sweeps than the temperatures need fails} -body {
     set folder [file join $root build tests tables]
     file mkdir $folder
-    write_file $folder/sweep.log [string repeat "No. of Data Rows : 2040\n" 7]
+    write_file $folder/sweep.log [string repeat "No. of Data Rows : 1240\n" 8]
     swept_points $folder {27}
-} -returnCodes error -match glob -result "tables: */sweep.log reports 7 sweeps, expected 8"
+} -returnCodes error -match glob -result "tables: */sweep.log reports 8 sweeps, expected 9"
+
+test build-sweep-points {a sweep one point short of its parts fails} -body {
+    set folder [file join $root build tests tables]
+    file mkdir $folder
+    set counts {}
+    foreach gate $gate_parts {
+        foreach drain $drain_parts {
+            lappend counts [expr {[llength [axis [list $gate]]] * [llength [axis [list $drain]]]}]
+        }
+    }
+    lset counts 4 [expr {[lindex $counts 4] - 1}]
+    write_file $folder/sweep.log [join [lmap count $counts {string cat "No. of Data Rows : " $count}] \n]
+    swept_points $folder {27}
+} -returnCodes error -match glob -result "tables: */sweep.log at 27 C reports sweeps of * points, expected *"
 
 test build-rows-long {a row file one row over the sweep fails} -body {
-    set text [read_file [file join $cases nfet_g5v0d10v5_ss_t125_v3_l1000.tbl]]
-    set rows [lrange [split [string trim $text] \n] 4 end]
+    set rows [sample_rows]
     write_table [join [list {*}$rows [lindex $rows end]] \n]\n long.rows \
-        [file join $root build tests tables long.tbl.xz] nfet_g5v0d10v5 ss 125 3 1 5 220
+        [file join $root build tests tables long.tbl.zst] nfet_g5v0d10v5 ss 125 1 5 220
 } -returnCodes error -result "tables: long.rows has 221 rows, ngspice swept 220 points"
+
+# The substrate slope on made-up rows in the sweep's order: VGS 0.9 and 1.0,
+# VDS 1.0, 1.1 and 1.2 in one part and 1.5 and 2.0 in another, so the steps
+# are 0.1, 0.1, 0.3 and 0.5 V, and VSB 0 and 0.5. ID_W is 1 uA/um, and
+# ISUB_ID is 1e-3 exp(8 (VDS - 1)) at VSB 0 and, at VSB 0.5, 1e-4 (VDS - 1),
+# which is zero at VDS 1 V.
+set slope_parts {{{0.9 1.0 0.1}} {{1.0 1.2 0.1} {1.5 2.0 0.5}} {0 0.5}}
+
+proc slope_rows {} {
+    lassign $::slope_parts gate_parts drain_parts bodies
+    set rows {}
+    foreach gate_part $gate_parts {
+        foreach drain_part $drain_parts {
+            foreach body $bodies {
+                foreach drain [axis [list $drain_part]] {
+                    foreach gate [axis [list $gate_part]] {
+                        if {$body == 0} {
+                            set ratio [expr {1e-3 * exp(8 * ($drain - 1))}]
+                        } else {
+                            set ratio [expr {1e-4 * ($drain - 1)}]
+                        }
+                        set values [list $gate $drain $body 1e-6 {*}[lrepeat 13 1.0] $ratio]
+                        lappend rows [join [lmap value $values {format "% .3e " $value}] {}]
+                    }
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+# the appended slope of each row at a VGS and VSB, by VDS
+proc slopes_at {text gate body} {
+    set result {}
+    foreach line [split [string trim $text \n] \n] {
+        if {[lindex $line 0] == $gate && [lindex $line 2] == $body} {
+            dict set result [format %g [lindex $line 1]] [lindex $line end]
+        }
+    }
+    return $result
+}
+
+# The rows hold four digits, which moves the one-sided slope at 1.0 V by up
+# to 0.3 %; a plain three-point difference would be 20 % off there.
+test slope-exponential {the slope of an exponential is 8 per volt times ISUB_ID at every VDS} -body {
+    set text [substrate_slopes [slope_rows] made-up {*}$slope_parts]
+    set misses {}
+    dict for {drain slope} [slopes_at $text 1.0 0] {
+        set expected [expr {8 * 1e-3 * exp(8 * ($drain - 1))}]
+        if {abs($slope / $expected - 1) > 5e-3} {
+            lappend misses $drain $slope $expected
+        }
+    }
+    list [dict size [slopes_at $text 1.0 0]] $misses
+} -result {5 {}}
+
+test slope-not-positive {where ISUB is zero the slope is a plain difference} -body {
+    set text [substrate_slopes [slope_rows] made-up {*}$slope_parts]
+    set slopes [slopes_at $text 0.9 0.5]
+    list [format %.4g [dict get $slopes 1]] [format %.4g [dict get $slopes 1.1]]
+} -result {0.0001 0.0001}
+
+test slope-missing-neighbour {a row missing beside another fails} -body {
+    substrate_slopes [lreplace [slope_rows] 5 5] made-up {*}$slope_parts
+} -returnCodes error -result "tables: made-up has no row at VGS 1, VDS 1.2, VSB 0 (row 6 is at VGS 0.9, VDS 1, VSB 0.5)"
+
+test slope-extra-row {a row beyond the sweep fails} -body {
+    set rows [slope_rows]
+    substrate_slopes [list {*}$rows [lindex $rows end]] made-up {*}$slope_parts
+} -returnCodes error -result "tables: made-up has 21 rows, the sweep order 20"
 
 test accuracy-largest-first {the larger error is kept when it comes first} -body {
     set worst [keep_largest {} saturation {ID_W -0.03 GM_ID 0.01}]
@@ -251,8 +357,12 @@ test accuracy-parse-missing {an operating-point log without a value fails} -body
 } -returnCodes error -result "accuracy: no gmbs for bias 1 in accuracy_missing.out"
 
 # The capacitances of the rows against small-signal currents: each terminal
-# driven in turn at 1 MHz, the current into another read as a capacitance
-test capacitance-ac {CGG, CGS, CGD and CDB of the rows within 2 % of an AC run} -body {
+# driven in turn at 1 MHz, the current into another read as a capacitance.
+# The source node's own capacitance is the current into the source, and
+# CDG and CDS the drain's current when the gate or the source is driven;
+# in saturation CDG is far from CGD, the gate's current when the drain is
+# driven.
+test capacitance-ac {CGG, CGS, CGD, CDB, CDG, CDS and CSS of the rows within 2 % of an AC run} -body {
     set folder [file join $root build tests capacitance]
     file delete -force $folder
     file mkdir $folder
@@ -264,7 +374,7 @@ test capacitance-ac {CGG, CGS, CGD and CDB of the rows within 2 % of an AC run} 
     foreach parameter $parameters {
         lappend lines "print @m.x1.msky130_fd_pr__nfet_g5v0d10v5\[$parameter\]"
     }
-    foreach {source measured name} {vg vg cgg vs vg cgs vd vg cgd vd vb cdb} {
+    foreach {source measured name} {vg vg cgg vs vg cgs vd vg cgd vd vb cdb vg vd cdg vs vd cds vs vs css} {
         lappend lines "alter $source ac = 1" "ac lin 1 1meg 1meg" \
             "let $name = abs(imag(i($measured))) / (2 * pi * 1e6) / 5" "print $name" "alter $source ac = 0"
     }
@@ -277,9 +387,9 @@ test capacitance-ac {CGG, CGS, CGD and CDB of the rows within 2 % of an AC run} 
     if {[regexp -nocase -line {^\s*error.*$} $log line]} {
         error "ngspice: $line"
     }
-    set point [lindex [parse_points $log 1 $folder/ac.sp] 0]
+    set point [lindex [parse_points $log 1 $folder/ac.sp 0] 0]
     set misses {}
-    foreach {name quantity} {cgg CGG_W cgs CGS_W cgd CGD_W cdb CDB_W} {
+    foreach {name quantity} {cgg CGG_W cgs CGS_W cgd CGD_W cdb CDB_W cdg CDG_W cds CDS_W css CSS_W} {
         if {![regexp -line "^$name = (\\S+)\$" $log -> measured]} {
             error "no $name in the AC log"
         }
@@ -290,37 +400,20 @@ test capacitance-ac {CGG, CGS, CGD and CDB of the rows within 2 % of an AC run} 
     set misses
 } -result {}
 
-# the built tables: every one present, both supplies equal where they
-# overlap, and the reader against direct operating points off the grid
+# the built tables: every one present, a 3 V handle equal to a 5.5 V
+# handle inside 3 V, and the reader against direct operating points off the
+# grid
 
-proc built_table {name} {
-    set path [file join $::built $name]
-    if {![file exists $path]} {
-        error "$path is missing (make tables)"
-    }
-    gomtra::read_table $path
-}
-
-test built-complete {every table of every device, corner, temperature, supply and length} -body {
+test built-complete {every table of every device, corner, temperature and length} -body {
     set missing {}
     foreach {type device} $devices {
         foreach corner $corners {
             foreach temp $temps {
-                foreach vdd $supplies {
-                    foreach length $lengths {
-                        set name [table_name $device $corner $temp $vdd $length]
-                        if {![file exists [file join $built $name]]} {
-                            lappend missing $name
-                        }
+                foreach length $lengths {
+                    set name [table_name $device $corner $temp $length]
+                    if {![file exists [file join $built $name]]} {
+                        lappend missing $name
                     }
-                }
-            }
-        }
-        foreach vdd $supplies {
-            foreach length $lengths {
-                set name [table_name $device tt 27 $vdd $length $second_width]
-                if {![file exists [file join $built $name]]} {
-                    lappend missing $name
                 }
             }
         }
@@ -328,37 +421,37 @@ test built-complete {every table of every device, corner, temperature, supply an
     set missing
 } -result {}
 
-test built-overlap {the 3 V tables equal the 5.5 V tables where they overlap} -body {
-    set differing {}
-    set count 0
-    foreach {type device} $devices {
-        foreach corner $corners {
-            foreach temp $temps {
-                foreach length $lengths {
-                    set low [split [built_table [table_name $device $corner $temp 3 $length]] \n]
-                    set high {}
-                    foreach line [split [built_table [table_name $device $corner $temp 5.5 $length]] \n] {
-                        dict set high [string range $line 0 32] $line
-                    }
-                    foreach line [lrange $low 4 end] {
-                        if {$line eq ""} {
-                            continue
-                        }
-                        incr count
-                        set key [string range $line 0 32]
-                        if {![dict exists $high $key] || [dict get $high $key] ne $line} {
-                            lappend differing "[table_name $device $corner $temp 3 $length]: $line"
-                        }
-                    }
+# The 3 V handle is loaded first, so a cache keyed on the file alone would
+# hand its rows to the 5.5 V handle.
+foreach {device corner temp} {nfet_g5v0d10v5 ss 125 pfet_g5v0d10v5 ff -40} {
+    test built-supplies-$device "a 3 V and a 5.5 V handle read the same values inside 3 V at $corner, $temp C" -body {
+        set low [gomtra::load_tables $device -corner $corner -temp $temp -vdd 3 -dir $built]
+        set high [gomtra::load_tables $device -corner $corner -temp $temp -vdd 5.5 -dir $built]
+        set differing {}
+        foreach length $lengths {
+            foreach bias {{VGS 0.937 VDS 1.372 VSB 0.37} {VGS 1.813 VDS 0.612 VSB 0.5} {GM_ID 11 VDS 2.2 VSB 0}} {
+                set a [gomtra::operating_point $low L $length {*}$bias]
+                set b [gomtra::operating_point $high L $length {*}$bias]
+                if {$a ne $b} {
+                    lappend differing $length $bias
                 }
             }
         }
-    }
-    list [expr {$count > 0}] [lrange $differing 0 2]
-} -result {1 {}}
+        list $differing \
+            [catch {gomtra::look_up $low ID_W VGS 1 L 1 VDS 3.001} message] $message \
+            [catch {gomtra::look_up $low ID_W VGS 3.001 L 1 VDS 1} message] $message \
+            [expr {[gomtra::look_up $low ID_W VGS 1 L 1] == [gomtra::look_up $low ID_W VGS 1 L 1 VDS 1.5]}] \
+            [string is double [gomtra::look_up $high ID_W VGS 4.2 L 1 VDS 4.2]]
+    } -result [list {} \
+        1 "look_up: VDS 3.001 is outside the table's 0.025 to 3 V for $device at $corner, $temp C, 3 V, L 1" \
+        1 "look_up: VGS 3.001 is outside the table's 0 to 3 V for $device at $corner, $temp C, 3 V, L 1" \
+        1 1]
+}
 
 # One bias off the grid in every input for each device, at a corner other
-# than tt and a temperature other than 27 C
+# than tt and a temperature other than 27 C. The substrate current and its
+# slope are held only where the slope is at least a fifth of gds, which it
+# is not at these two biases; the tests below hold them.
 foreach {device process temp vdd bias} {
     nfet_g5v0d10v5 ss 125 3 {1 0.937 0.612 0.37}
     pfet_g5v0d10v5 fs -40 5.5 {2 1.113 1.337 0.61}
@@ -367,7 +460,7 @@ foreach {device process temp vdd bias} {
         set handle [gomtra::load_tables $device -corner $process -temp $temp -vdd $vdd -dir $built]
         set point [lindex [operating_points $device $process $temp [list $bias] \
             [file join $root build tests direct_$device]] 0]
-        set errors [errors $handle $bias $point]
+        set errors [dict remove [errors $handle $bias $point] ISUB_W_ELSEWHERE GSUB_W_ELSEWHERE]
         set misses {}
         dict for {quantity error} $errors {
             set limit [expr {$quantity eq "VGS_AT_GM_ID" ? 0.02 * [lindex $bias 1] : 0.02}]
@@ -376,7 +469,62 @@ foreach {device process temp vdd bias} {
             }
         }
         list [dict size $errors] $misses
-    } -result {13 {}}
+    } -result {16 {}}
 }
+
+# The substrate slope where it exceeds gds, at a VDS off the grid where it
+# still rises steeply, against a difference of isub 1 mV either side in
+# ngspice. The NMOS slope rises 1.35 times per 100 mV there. The limit is
+# the 2 % every interpolated quantity is held to; these read within 0.2 %.
+foreach {device bias} {
+    nfet_g5v0d10v5 {2 1.07 3.24 0.37}
+    pfet_g5v0d10v5 {2 1.33 2.57 0.37}
+} {
+    test built-gsub-$device "GSUB_W within 2 % of ngspice's slope of isub where it exceeds gds" -body {
+        set handle [gomtra::load_tables $device -corner ss -temp 125 -vdd 5.5 -dir $built]
+        set point [lindex [operating_points $device ss 125 [list $bias] \
+            [file join $root build tests gsub_$device]] 0]
+        lassign $bias length gate drain body
+        set read [gomtra::look_up $handle GSUB_W VGS $gate L $length VDS $drain VSB $body]
+        list [expr {[dict get $point GSUB_W] > [dict get $point GDS_W]}] \
+            [expr {[relative $read [dict get $point GSUB_W]] < 0.02}]
+    } -result {1 1}
+}
+
+# The substrate current of R4-1's PMOS, 5 x 2 um at ss, 125 C, near VSG 1.3 V
+# and VSD 4.5 V, between the 250 mV steps of VDS
+test built-isub {ISUB_W within 2 % of ngspice's isub} -body {
+    set bias {2 1.313 4.37 0.13}
+    set handle [gomtra::load_tables pfet_g5v0d10v5 -corner ss -temp 125 -vdd 5.5 -dir $built]
+    set point [lindex [operating_points pfet_g5v0d10v5 ss 125 [list $bias] \
+        [file join $root build tests isub]] 0]
+    lassign $bias length gate drain body
+    expr {[relative [gomtra::look_up $handle ISUB_W VGS $gate L $length VDS $drain VSB $body] \
+        [dict get $point ISUB_W]] < 0.02}
+} -result 1
+
+# The source node's capacitance of a short NMOS at ff, 125 C, against
+# css + cgso + capbs of an operating point off the grid
+test built-css {CSS_W within 2 % of css + cgso + capbs} -body {
+    set bias {0.5 1.23 1.77 0.43}
+    set handle [gomtra::load_tables nfet_g5v0d10v5 -corner ff -temp 125 -vdd 3 -dir $built]
+    set point [lindex [operating_points nfet_g5v0d10v5 ff 125 [list $bias] \
+        [file join $root build tests css]] 0]
+    lassign $bias length gate drain body
+    expr {[relative [gomtra::look_up $handle CSS_W VGS $gate L $length VDS $drain VSB $body] \
+        [dict get $point CSS_W]] < 0.02}
+} -result 1
+
+# The drain's coupling to the gate of an input-pair device at ss, 125 C,
+# against cgdo - cdg of an operating point off the grid
+test built-cdg {CDG_W within 2 % of cgdo - cdg} -body {
+    set bias {1 0.93 0.61 0.37}
+    set handle [gomtra::load_tables nfet_g5v0d10v5 -corner ss -temp 125 -vdd 3 -dir $built]
+    set point [lindex [operating_points nfet_g5v0d10v5 ss 125 [list $bias] \
+        [file join $root build tests cdg]] 0]
+    lassign $bias length gate drain body
+    expr {[relative [gomtra::look_up $handle CDG_W VGS $gate L $length VDS $drain VSB $body] \
+        [dict get $point CDG_W]] < 0.02}
+} -result 1
 
 cleanupTests

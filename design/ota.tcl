@@ -6,16 +6,34 @@ set topology telescopic
 set kit sky130A
 set devices {n nfet_g5v0d10v5 p pfet_g5v0d10v5}
 
-# rows and the margins we size to
+# rows and the margins we size to. Settling is the integrator's largest
+# step, 0.341 VDD differential, at the bias generator's floor of 90 % of
+# the tail current; the locked row's 1 V step is easier than that at every
+# supply.
 set gain {min_db 60 margin_db 6}
-set settle {max_ns 30 margin 0.2 step 1.0 error 1e-3 tail_floor 0.9}
+set settle {max_ns 30 margin 0.2 step_vdd 0.341 error 1e-3 tail_floor 0.9}
+set phase_margin {min_deg 60 margin_deg 5}
 
-# the step bench's drive: its edge and the switch resistance in each branch
+# the step bench's drive: its edge and the switch resistance in series with
+# each of Cs and Cd
 set drive {edge_ns 0.5 switch_ohm 2000}
 
-# integrator capacitors per side in F, at the nominal corner; cl is the
-# CMFB capacitors, the comparator input and wiring
+# integrator capacitors per side in F, at the nominal corner. cl is the
+# output-load budget: the CMFB's Cc and Cr in the integrating phase (150 fF),
+# the comparator's input (50 fF) and the wiring to them (50 fF).
 set capacitors {ci 1.25e-12 cs 0.25e-12 cd 0.25e-12 cl 0.25e-12}
+
+# Wiring of the OTA's layout per side in F, fitted to the extractions of
+# six size sets (doc/ota_layout.md): for each node a fixed part and a part
+# per unit. The pair's nodes count pair units, at L = 1 um; the row grows
+# with the finger pitch, so the sizer scales them by (L + 0.9) / 1.9. The
+# output counts cascode units, NMOS and PMOS.
+set wiring {
+    cascode_source  {2.6e-15 1.97e-15}
+    pair_gate_drain {0 0.86e-15}
+    input           {0 3.18e-15}
+    output          {0 1.6e-15}
+}
 
 # largest differential output swing as a share of VDD, and the output
 # common-mode reference

@@ -3,9 +3,12 @@
 #   tclsh gomtra/gomtra.tcl size design/ota.tcl ?-out cells? ?-tables build/tables?
 #       ?-points {NAME ...}? ?-pending signoff/pending?
 #   tclsh gomtra/gomtra.tcl predict design/ota.tcl SIZES.tcl OUT.csv ?-tables build/tables?
+#       ?-view layout|schematic?
 #   tclsh gomtra/gomtra.tcl switches design/integrator.tcl ?-out cells? ?-tables build/tables?
 #       ?-points {NAME ...}? ?-pending signoff/pending?
-# predict writes the figures of sizes chosen elsewhere, by hand for example.
+# predict writes the figures of sizes chosen elsewhere, by hand for example;
+# with -view schematic it leaves out the layout's wiring, as the schematic
+# does.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
@@ -14,7 +17,7 @@ source [file join $root tables common.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh gomtra/gomtra.tcl size INPUT ?-out DIR? ?-tables DIR? ?-points {NAME ...}? ?-pending FILE?"
-    puts stderr "       tclsh gomtra/gomtra.tcl predict INPUT SIZES OUT ?-tables DIR?"
+    puts stderr "       tclsh gomtra/gomtra.tcl predict INPUT SIZES OUT ?-tables DIR? ?-view layout|schematic?"
     puts stderr "       tclsh gomtra/gomtra.tcl switches INPUT ?-out DIR? ?-tables DIR? ?-points {NAME ...}? ?-pending FILE?"
     exit 2
 }
@@ -95,22 +98,31 @@ proc size_command {arguments} {
 
 proc predict_command {arguments} {
     global root
-    if {[llength $arguments] ni {3 5} || ([llength $arguments] == 5 && [lindex $arguments 3] ne "-tables")} {
+    if {[llength $arguments] < 3 || [llength $arguments] % 2 == 0} {
         usage
     }
     lassign $arguments input_path sizes_path out_path
-    set tables [file join $root build tables]
-    if {[llength $arguments] == 5} {
-        set tables [lindex $arguments 4]
+    set options [dict create -tables [file join $root build tables] -view layout]
+    foreach {name value} [lrange $arguments 3 end] {
+        if {![dict exists $options $name]} {
+            puts stderr "gomtra: unknown option '$name'"
+            usage
+        }
+        dict set options $name $value
+    }
+    if {[dict get $options -view] ni {layout schematic}} {
+        puts stderr "gomtra: -view must be layout or schematic, not '[dict get $options -view]'"
+        usage
     }
     set input [gomtra::sizer::read_input $input_path]
     lassign [gomtra::sizer::read_sizes $sizes_path] sizes targets
-    set design [gomtra::sizer::design $input $tables]
+    set design [gomtra::sizer::design $input [dict get $options -tables] [dict get $options -view]]
     dict set design sizes $sizes
     dict set design targets $targets
     set results [gomtra::sizer::evaluate_all $design [gomtra::grid]]
     set shown [string map [list $root/ {}] [file normalize $sizes_path]]
-    write_text $out_path [gomtra::sizer::predictions_text $results {} "gomtra/gomtra.tcl predict from $shown"]
+    write_text $out_path [gomtra::sizer::predictions_text $results {} \
+        "gomtra/gomtra.tcl predict from $shown, [dict get $options -view] view"]
     return 0
 }
 

@@ -162,6 +162,74 @@ proc gomtra::ota::load_gate {design point} {
     expr {[dict get $point vdd] - [gate $p [dict get $load l] $density [dict get $targets vload] 0 1.2]}
 }
 
+# Output conductance of one side's half stack, a lower device (the pair or
+# a PMOS load) under its cascode. Each device's substrate current runs from
+# its drain to the bulk, which is AC ground: the lower device's gsub is in
+# parallel with its gds, and the cascode's sits straight across the output,
+# where the cascode does not multiply it.
+proc gomtra::ota::half_stack {lower upper} {
+    set r1 [expr {1.0 / ([dict get $lower gds] + [dict get $lower gsub])}]
+    set r3 [expr {1.0 / [dict get $upper gds]}]
+    set gm3 [expr {[dict get $upper gm] + [dict get $upper gmb]}]
+    expr {[dict get $upper gsub] + 1.0 / ($r1 + $r3 + $gm3 * $r3 * $r1)}
+}
+
+# Small-signal values of a device of width w (um) at an operating point
+proc gomtra::ota::signals {op w} {
+    set id [expr {[dict get $op ID_W] * $w}]
+    set values [dict create id $id gm [expr {[dict get $op GM_ID] * $id}] \
+        gmb [expr {[dict get $op GMB_ID] * $id}]]
+    foreach {name column} {gds GDS_W gsub GSUB_W cgg CGG_W cgs CGS_W cgd CGD_W cdb CDB_W cdg CDG_W
+            cds CDS_W css CSS_W} {
+        dict set values $name [expr {[dict get $op $column] * $w}]
+    }
+    return $values
+}
+
+# Unity-gain frequency (rad/s) and phase margin (degrees) of a gm into a
+# capacitive load, past the cascode-source pole and two right-half-plane
+# zeros: the pair's drain-gate coupling takes current from the drain as the
+# gate rises, and the cascode's drain-source coupling as its source rises
+proc gomtra::ota::loop {gm load pole zeros} {
+    set unity [expr {$gm / $load}]
+    for {set pass 0} {$pass < 40} {incr pass} {
+        set gain [expr {$gm / $load / sqrt(1 + pow($unity / $pole, 2))}]
+        foreach zero $zeros {
+            set gain [expr {$gain * sqrt(1 + pow($unity / $zero, 2))}]
+        }
+        set unity $gain
+    }
+    set lag [expr {atan($unity / $pole)}]
+    foreach zero $zeros {
+        set lag [expr {$lag + atan($unity / $zero)}]
+    }
+    list $unity [expr {90 - $lag * 180 / acos(-1)}]
+}
+
+# The wiring of the layout per side: each node's fixed part and its part
+# per unit, pair units for the pair's nodes at the pair row's finger pitch
+# (L + 0.9 um, against 1.9 um at L = 1 um), cascode units for the output
+proc gomtra::ota::wiring {design} {
+    set sizes [dict get $design sizes]
+    set units {}
+    foreach role {pair ncas pcas} {
+        set size [dict get $sizes $role]
+        dict set units $role [expr {[width $size] / [dict get $size w] / [dict get $size nf]}]
+    }
+    set pitch [expr {([dict get $sizes pair l] + 0.9) / 1.9}]
+    set result {}
+    dict for {name parts} [dict get $design wiring] {
+        lassign $parts fixed each
+        if {$name eq "output"} {
+            set count [expr {[dict get $units ncas] + [dict get $units pcas]}]
+        } else {
+            set count [expr {[dict get $units pair] * $pitch}]
+        }
+        dict set result $name [expr {$fixed + $each * $count}]
+    }
+    return $result
+}
+
 # Operating point and figures at one grid point, as a dict of figures
 proc gomtra::ota::evaluate {design point} {
     stage "the device tables"
@@ -178,6 +246,7 @@ proc gomtra::ota::evaluate {design point} {
         set w_$role [width [dict get $sizes $role]]
         set l_$role [dict get $sizes $role l]
     }
+    set wires [wiring $design]
 
     # mirror diode and replicas at the design current
     stage "the mirror and the replicas' vcmi, vb1 and vb2"
@@ -196,6 +265,7 @@ proc gomtra::ota::evaluate {design point} {
     set vsg_pcas [expr {$vdd - $vload - $vb2}]
     set mirror_point [bias $n $l_tail $vgs_mirror $vgs_mirror 0]
     for {set pass 0} {$pass < 4} {incr pass} {
+        set before [list $tail_node $pair_drain $load_drain]
         set tail_point [bias $n $l_tail $vgs_mirror $tail_node 0]
         set current [expr {$ibias * $w_tail / $w_mirror \
             * [dict get $tail_point ID_W] / [dict get $mirror_point ID_W]}]
@@ -209,6 +279,13 @@ proc gomtra::ota::evaluate {design point} {
         set vsg_pcas [gate $p $l_pcas [expr {$side / $w_pcas}] \
             [expr {$load_drain - $vcmo}] [expr {$vdd - $load_drain}] $vsg_pcas]
         set load_drain [expr {$vb2 + $vsg_pcas}]
+        set moved 0.0
+        foreach old $before new [list $tail_node $pair_drain $load_drain] {
+            set moved [expr {max($moved, abs($new - $old))}]
+        }
+        if {$moved < 1e-5} {
+            break
+        }
     }
     set vsg_load [gate $p $l_load [expr {$side / $w_load}] [expr {$vdd - $load_drain}] 0 1.2]
 
@@ -220,95 +297,129 @@ proc gomtra::ota::evaluate {design point} {
         load [bias $p $l_load $vsg_load [expr {$vdd - $load_drain}] 0]]
     foreach role {tail pair ncas pcas load} {
         set op [dict get $ops $role]
-        set w [set w_$role]
-        set id [expr {[dict get $op ID_W] * $w}]
-        set gm($role) [expr {[dict get $op GM_ID] * $id}]
-        set gmb($role) [expr {[dict get $op GMB_ID] * $id}]
-        set gds($role) [expr {[dict get $op GDS_W] * $w}]
-        foreach cap {CGG CGS CGD CDB} {
-            set c($role,$cap) [expr {[dict get $op ${cap}_W] * $w}]
-        }
+        set device($role) [signals $op [set w_$role]]
         set figures(${role}_margin) [expr {[dict get $op VDS] - [dict get $op VDSAT]}]
         set figures(${role}_vdsat) [dict get $op VDSAT]
     }
 
     stage "the swing margins"
     # cascodes at the swing's extremes: NMOS under the low output, PMOS
-    # under the high one
+    # under the high one; their gate voltages stay
     set low_output [expr {$vcmo - $swing}]
     set high_output [expr {$vcmo + $swing}]
-    foreach {role handle length gate drain body} [list \
-            ncas $n $l_ncas $vgs_ncas [expr {$low_output - $pair_drain}] $pair_drain \
-            pcas $p $l_pcas $vsg_pcas [expr {$load_drain - $high_output}] [expr {$vdd - $load_drain}]] {
-        if {$drain < 0.025} {
-            set figures(${role}_swing_margin) [expr {$drain - [dict get $ops $role VDSAT]}]
-            continue
-        }
-        set op [bias $handle $length $gate $drain $body]
-        set figures(${role}_swing_margin) [expr {$drain - [dict get $op VDSAT]}]
+    foreach {name handle length gate drain body w} [list \
+            ncas_low $n $l_ncas $vgs_ncas [expr {$low_output - $pair_drain}] $pair_drain $w_ncas \
+            ncas_high $n $l_ncas $vgs_ncas [expr {$high_output - $pair_drain}] $pair_drain $w_ncas \
+            pcas_high $p $l_pcas $vsg_pcas [expr {$load_drain - $high_output}] [expr {$vdd - $load_drain}] $w_pcas \
+            pcas_low $p $l_pcas $vsg_pcas [expr {$load_drain - $low_output}] [expr {$vdd - $load_drain}] $w_pcas] {
+        # under 25 mV, past the table's start, the cascode is deep in
+        # triode: its margin is the drain voltage less the balanced Vdsat
+        set floor [expr {max($drain, 0.025)}]
+        set op [bias $handle $length $gate $floor $body]
+        set swung($name) [signals $op $w]
+        set edge($name) [expr {$drain - [dict get $op VDSAT]}]
     }
+    set figures(ncas_swing_margin) $edge(ncas_low)
+    set figures(pcas_swing_margin) $edge(pcas_high)
 
-    # gain from each device's own gm, gmb and gds
-    set down [expr {1.0 / $gds(pair) + 1.0 / $gds(ncas) + ($gm(ncas) + $gmb(ncas)) / $gds(ncas) / $gds(pair)}]
-    set up [expr {1.0 / $gds(load) + 1.0 / $gds(pcas) + ($gm(pcas) + $gmb(pcas)) / $gds(pcas) / $gds(load)}]
-    set output_resistance [expr {$down * $up / ($down + $up)}]
-    set gain [expr {$gm(pair) * $output_resistance}]
+    stage "gain and gain_swing"
+    set conductance [expr {[half_stack $device(pair) $device(ncas)] + [half_stack $device(load) $device(pcas)]}]
+    set gain [expr {[dict get $device(pair) gm] / $conductance}]
+    # At the swing one side's output stands high and the other's low. The
+    # common-mode loop holds their sum, so it draws a common current that
+    # cancels what their unequal resistances make of the differential one:
+    # the gain is gm times twice the two sides' resistances in parallel.
+    foreach side_name {high low} {
+        set side_resistance($side_name) [expr {1.0 / ([half_stack $device(pair) $swung(ncas_$side_name)] \
+            + [half_stack $device(load) $swung(pcas_$side_name)])}]
+    }
+    set gain_swing [expr {[dict get $device(pair) gm] * 2 * $side_resistance(high) * $side_resistance(low) \
+        / ($side_resistance(high) + $side_resistance(low))}]
 
     stage "ugf_mhz and pm_deg"
     # loads: the AC bench hangs Ci in series with Cs + Cd on each output
     set caps [capacitors $design $point]
     dict with caps {}
-    set devices_out [expr {$c(ncas,CDB) + $c(ncas,CGD) + $c(pcas,CDB) + $c(pcas,CGD)}]
+    set devices_out [expr {[dict get $device(ncas) cgd] + [dict get $device(ncas) cdb] \
+        + [dict get $device(pcas) cgd] + [dict get $device(pcas) cdb] + [dict get $wires output]}]
     set sampled [expr {$cs + $cd}]
     set load_ac [expr {$ci * $sampled / ($ci + $sampled) + $cl + $devices_out}]
 
-    # non-dominant poles at the cascode sources; the source junction is
-    # taken equal to the drain junction of the same device
-    set node_n [expr {$c(pair,CDB) + $c(pair,CGD) + $c(ncas,CGS) + $c(ncas,CDB)}]
-    set node_p [expr {$c(load,CDB) + $c(load,CGD) + $c(pcas,CGS) + $c(pcas,CDB)}]
-    set pole_n [expr {($gm(ncas) + $gmb(ncas)) / $node_n}]
-    set pole_p [expr {($gm(pcas) + $gmb(pcas)) / $node_p}]
-    set unity [expr {$gm(pair) / $load_ac}]
-    for {set pass 0} {$pass < 30} {incr pass} {
-        set unity [expr {$gm(pair) / $load_ac / sqrt(1 + pow($unity / $pole_n, 2))}]
-    }
-    set pm [expr {90 - atan($unity / $pole_n) * 180 / acos(-1)}]
+    # Every capacitance on the cascode-source node: the pair's drain
+    # (overlap, junction and intrinsic), the cascode's source (its
+    # self-capacitance holds gate-source and source-bulk) and the wiring.
+    # The drain's coupling to the pair's gate also feeds the input forward,
+    # a right-half-plane zero at gm / cdg, and the cascode's drain-source
+    # coupling its source node, another at (gm + gmb) / cds.
+    set node [expr {[dict get $device(pair) cgd] + [dict get $device(pair) cdb] \
+        + [dict get $device(ncas) css] + [dict get $wires cascode_source] + [dict get $wires pair_gate_drain]}]
+    set coupling [expr {[dict get $device(pair) cdg] + [dict get $wires pair_gate_drain]}]
+    set cascode_gm [expr {[dict get $device(ncas) gm] + [dict get $device(ncas) gmb]}]
+    set pole_n [expr {$cascode_gm / $node}]
+    set zero [expr {[dict get $device(pair) gm] / $coupling}]
+    set cascode_zero [expr {$cascode_gm / [dict get $device(ncas) cds]}]
+    lassign [loop [dict get $device(pair) gm] $load_ac $pole_n [list $zero $cascode_zero]] unity pm
 
     stage "settle_ns"
-    # settling of the integrator's step, at the design current and at the
-    # bias generator's floor
+    # the integrator's largest step and the locked row's 1 V step, in the
+    # step bench's network and driven as it drives them, at the design
+    # current and at the bias generator's floor
     set settle [dict get $design settle]
-    set input_cap $c(pair,CGG)
-    set beta [expr {$ci / ($ci + $sampled + $input_cap)}]
-    set own [expr {$cl + $devices_out}]
-    set load_step [expr {$own + $ci * (1 - $beta)}]
     set nominal [dict get $design nominal_caps]
-    set drive [expr {[dict get $settle step] * [dict get $nominal ci] \
-        / (2 * ([dict get $nominal cs] + [dict get $nominal cd]))}]
-    set step [expr {2 * $drive * $sampled / $ci}]
-    set summing [expr {$sampled * $drive / ($sampled + $input_cap + $ci - $ci * $ci / ($ci + $own))}]
-    set kick [expr {2 * $ci * $summing / ($ci + $own)}]
-    set delay [expr {[dict get $settle edge_ns] * 1e-9 + [dict get $settle switch_ohm] * $cs}]
-    foreach {name share} [list settle_ns 1.0 settle_floor_ns [dict get $settle tail_floor]] {
+    set drive_ratio [expr {[dict get $nominal ci] / (2.0 * ([dict get $nominal cs] + [dict get $nominal cd]))}]
+    set resistance_switch [dict get $settle switch_ohm]
+    set branches [list $resistance_switch $cs $resistance_switch $cd]
+    set output_load [expr {$cl + $devices_out}]
+    set real_step [expr {[dict get $settle step_vdd] * $vdd}]
+    set mirror [signals $mirror_point $w_mirror]
+    # the search needs the floor's figure alone
+    set cases [list settle_floor_ns [dict get $settle tail_floor] $real_step]
+    if {![dict exists $design detail] || [dict get $design detail]} {
+        lappend cases settle_ns 1.0 $real_step settle_1v_ns 1.0 1.0
+    }
+    foreach {name share step} $cases {
         set tail_current [expr {$current * $share}]
         set vgs [gate $n $l_pair [expr {$tail_current / 2.0 / $w_pair}] \
             [expr {$pair_drain - $tail_node}] $tail_node $vgs_pair]
-        set op [bias $n $l_pair $vgs [expr {$pair_drain - $tail_node}] $tail_node]
-        set ratio [dict get $op GM_ID]
-        set transconductance [expr {$ratio * $tail_current / 2.0}]
-        set linear [expr {sqrt(2) * 2 / $ratio / $beta}]
-        set slew [expr {$tail_current / $load_step}]
-        set travel [expr {$step + $kick}]
-        set slewing [expr {max(0, ($travel - $linear) / $slew)}]
-        set tau [expr {$load_step / ($beta * $transconductance)}]
-        set settling [expr {$tau * log(min($linear, $travel) / ([dict get $settle error] * $step))}]
-        set figures($name) [expr {($delay + $slewing + $settling) * 1e9}]
+        set pair_now [signals [bias $n $l_pair $vgs [expr {$pair_drain - $tail_node}] $tail_node] $w_pair]
+        set vgs [gate $n $l_ncas [expr {$tail_current / 2.0 / $w_ncas}] \
+            [expr {$vcmo - $pair_drain}] $pair_drain $vgs_ncas]
+        set ncas_now [signals [bias $n $l_ncas $vgs [expr {$vcmo - $pair_drain}] $pair_drain] $w_ncas]
+        set node_now [expr {[dict get $pair_now cgd] + [dict get $pair_now cdb] + [dict get $ncas_now css] \
+            + [dict get $wires cascode_source] + [dict get $wires pair_gate_drain]}]
+        set follower [expr {[dict get $ncas_now gm] + [dict get $ncas_now gmb]}]
+
+        # The pair's gate sees its drain swing against it, by the ratio of
+        # the pair's gm to the cascode's. While slewing, the off device has
+        # no channel and the on device's source follows its gate, so their
+        # intrinsic gate-source capacitance drops out, and only the overlap
+        # part of the drain-gate coupling remains.
+        set miller [expr {[dict get $pair_now gm] / $follower}]
+        set summing [expr {[dict get $pair_now cgg] + $miller * ([dict get $pair_now cgd] + [dict get $wires pair_gate_drain]) \
+            + [dict get $wires pair_gate_drain] + [dict get $wires input]}]
+        set circuit [dict create \
+            cp $summing cp_slewing [expr {$summing - ([dict get $pair_now cgs] - [dict get $pair_now cgd])}] \
+            ci $ci cl $output_load branches $branches \
+            gm [dict get $pair_now gm] cdg [expr {[dict get $pair_now cdg] + [dict get $wires pair_gate_drain]}] \
+            cdg_slewing [expr {[dict get $pair_now cgd] + [dict get $wires pair_gate_drain]}] \
+            isat [expr {$tail_current / 2.0}] tau [expr {$node_now / $follower}] \
+            tzero [expr {[dict get $ncas_now cds] / $follower}] \
+            gtail [expr {[dict get $device(tail) gds] * $share}] gmt [expr {[dict get $device(tail) gm] * $share}] \
+            cgdt [dict get $device(tail) cgd] cg [expr {[dict get $device(tail) cgg] + [dict get $mirror cgg]}] \
+            gmm [expr {([dict get $mirror gm] + [dict get $mirror gds]) * $share}] \
+            follow [expr {[dict get $pair_now gm] / ([dict get $pair_now gm] + [dict get $pair_now gmb])}] \
+            rfollow [expr {1.0 / (sqrt(2) * ([dict get $pair_now gm] + [dict get $pair_now gmb]))}]]
+        set figures($name) [expr {1e9 * [gomtra::settle::time $circuit [expr {$step * $drive_ratio}] \
+            [expr {[dict get $settle edge_ns] * 1e-9}] [dict get $settle error]]}]
     }
 
+    set beta [expr {$ci / ($ci + $sampled + [dict get $device(pair) cgg])}]
     array set figures [list \
-        gain $gain gain_db [expr {20 * log10($gain)}] ugf_mhz [expr {$unity / 2 / acos(-1) / 1e6}] \
-        pm_deg $pm pole_n_mhz [expr {$pole_n / 2 / acos(-1) / 1e6}] pole_p_mhz [expr {$pole_p / 2 / acos(-1) / 1e6}] itail $current vcmi $vcmi vb1 $vb1 vb2 $vb2 vcmo $vcmo tail_v $tail_node \
-        pair_drain_v $pair_drain load_drain_v $load_drain beta $beta load_pf [expr {$load_step * 1e12}] \
-        kick_v $kick]
+        gain $gain gain_db [expr {20 * log10($gain)}] \
+        gain_swing $gain_swing gain_swing_db [expr {20 * log10($gain_swing)}] \
+        ugf_mhz [expr {$unity / 2 / acos(-1) / 1e6}] pm_deg $pm \
+        pole_n_mhz [expr {$pole_n / 2 / acos(-1) / 1e6}] zero_mhz [expr {$zero / 2 / acos(-1) / 1e6}] \
+        itail $current vcmi $vcmi vb1 $vb1 vb2 $vb2 vb3 [expr {$vdd - $vsg_load}] vcmo $vcmo tail_v $tail_node \
+        pair_drain_v $pair_drain load_drain_v $load_drain beta $beta load_pf [expr {$output_load * 1e12}]]
     array get figures
 }

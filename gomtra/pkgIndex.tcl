@@ -1,5 +1,5 @@
 package ifneeded gomtra 0.1 [list apply {{dir} {
-    foreach file {tables.tcl capacitors.tcl grid.tcl ota.tcl sizer.tcl switches.tcl} {
+    foreach file {tables.tcl capacitors.tcl grid.tcl settle.tcl ota.tcl sizer.tcl switches.tcl} {
         source [file join $dir $file]
     }
     package provide gomtra 0.1

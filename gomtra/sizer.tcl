@@ -8,15 +8,18 @@
 # where some figure is worst, and checks the result at every point.
 
 namespace eval gomtra::sizer {
-    variable required {block topology kit devices gain settle drive capacitors swing
-        vcmo margins ibias tail_resolution lengths layout known_misses}
+    variable required {block topology kit devices gain settle phase_margin drive capacitors
+        wiring swing vcmo margins ibias tail_resolution lengths layout known_misses}
     variable roles {pair ncas pcas load tail mirror}
-    variable figure_order {gain gain_db ugf_mhz pm_deg settle_ns settle_floor_ns
-        tail_margin pair_margin ncas_margin pcas_margin load_margin
+    variable figure_order {gain gain_db gain_swing gain_swing_db ugf_mhz pm_deg
+        settle_ns settle_floor_ns settle_1v_ns tail_margin pair_margin ncas_margin pcas_margin load_margin
         ncas_swing_margin pcas_swing_margin least_margin cascode_margin
         vcmi vb1 vb2 vcmo tail_v itail}
-    # printed choices: name -> {text point}
+    # printed choices: name -> {text point figure sense}
     variable bound {}
+    # figures by design and point name
+    variable evaluated
+    array set evaluated {}
 }
 
 proc gomtra::sizer::fail {message} {
@@ -83,11 +86,23 @@ proc gomtra::sizer::check_input {path input} {
             || ![dict exists $input devices p]} {
         fail "$path: devices must name an n and a p device"
     }
-    need $path $input {gain.min_db gain.margin_db settle.max_ns settle.margin settle.step
-        settle.error settle.tail_floor drive.edge_ns drive.switch_ohm
+    need $path $input {gain.min_db gain.margin_db settle.max_ns settle.margin settle.step_vdd
+        settle.error settle.tail_floor phase_margin.min_deg phase_margin.margin_deg
+        drive.edge_ns drive.switch_ohm
         capacitors.ci capacitors.cs capacitors.cd capacitors.cl swing
         vcmo.at_3v0 vcmo.slope margins.tail margins.pair margins.load margins.ncas
         margins.pcas ibias tail_resolution layout.finger layout.fingers layout.pair_group layout.most}
+    foreach name {cascode_source pair_gate_drain input output} {
+        if {![dict exists $input wiring $name] || [catch {llength [dict get $input wiring $name]} count]
+                || $count != 2} {
+            fail "$path: wiring $name must be a fixed part and a part per unit"
+        }
+        foreach value [dict get $input wiring $name] {
+            if {![string is double -strict $value] || $value < 0} {
+                fail "$path: wiring $name must be numbers not below zero, not '$value'"
+            }
+        }
+    }
     foreach name {ci cs cd} {
         if {[dict get $input capacitors $name] <= 0} {
             fail "$path: capacitors $name must be above zero"
@@ -113,14 +128,15 @@ proc gomtra::sizer::check_input {path input} {
         fail "$path: known_misses must be pairs of a requirement and its reason"
     }
     foreach name [dict keys [dict get $input known_misses]] {
-        if {$name ni {gain settle headroom}} {
-            fail "$path: known miss '$name' is not a requirement (gain, settle or headroom)"
+        if {$name ni {gain settle phase headroom}} {
+            fail "$path: known miss '$name' is not a requirement (gain, settle, phase or headroom)"
         }
     }
 }
 
-# the design dict that gomtra::ota::evaluate reads
-proc gomtra::sizer::design {input tables} {
+# The design dict that gomtra::ota::evaluate reads. The schematic has none
+# of the layout's wiring, so its predictions leave it out.
+proc gomtra::sizer::design {input tables {view layout}} {
     set loads {}
     dict for {name capacitance} [dict get $input capacitors] {
         dict set loads $name [gomtra::mim_side $capacitance [dict get $input kit]]
@@ -128,14 +144,24 @@ proc gomtra::sizer::design {input tables} {
     set settle [dict get $input settle]
     dict set settle edge_ns [dict get $input drive edge_ns]
     dict set settle switch_ohm [dict get $input drive switch_ohm]
+    set wiring [dict get $input wiring]
+    if {$view eq "schematic"} {
+        set wiring [dict map {name value} $wiring {list 0.0 0.0}]
+    }
     dict create kit [dict get $input kit] tables $tables devices [dict get $input devices] \
-        loads $loads nominal_caps [dict get $input capacitors] settle $settle \
+        loads $loads nominal_caps [dict get $input capacitors] settle $settle wiring $wiring \
         swing [dict get $input swing] vcmo [dict get $input vcmo] sizes {} targets {}
 }
 
 # evaluation with the grid point and figure in every error
-
+# The search comes back to the same sizes at the same points, so each
+# design and point is worked out once.
 proc gomtra::sizer::evaluate {design point} {
+    variable evaluated
+    set key [list $design [dict get $point name]]
+    if {[info exists evaluated($key)]} {
+        return $evaluated($key)
+    }
     if {[catch {gomtra::ota::evaluate $design $point} figures options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "GOMTRA"} {
@@ -147,6 +173,7 @@ proc gomtra::sizer::evaluate {design point} {
         [dict get $figures pair_margin], [dict get $figures load_margin])}]
     dict set figures cascode_margin [expr {min([dict get $figures ncas_swing_margin], \
         [dict get $figures pcas_swing_margin])}]
+    set evaluated($key) $figures
     return $figures
 }
 
@@ -181,9 +208,22 @@ proc gomtra::sizer::find_point {points name} {
     fail "no grid point '$name'"
 }
 
-proc gomtra::sizer::bind {choice text point} {
+# A choice, its text and the point that bound it. A choice made for a
+# figure moves, once the whole grid is checked, to where that figure is
+# worst, so that it names the point of any miss it leads to.
+proc gomtra::sizer::bind {choice text point {figure {}} {sense least}} {
     variable bound
-    dict set bound $choice [list $text $point]
+    dict set bound $choice [list $text $point $figure $sense]
+}
+
+proc gomtra::sizer::rebind {results} {
+    variable bound
+    dict for {choice entry} $bound {
+        lassign $entry text point figure sense
+        if {$figure ne ""} {
+            dict set bound $choice [list $text [lindex [worst $results $figure $sense] 0] $figure $sense]
+        }
+    }
 }
 
 # the sizes and targets being chosen
@@ -278,9 +318,10 @@ proc gomtra::sizer::targets {input vdsats points} {
         set load_low [expr {max($load_low, [dict get $values load] + $load)}]
         set load_high [expr {min($load_high, $vdd - $high_output - [dict get $values pcas] - $pcas)}]
     }
-    # the cascodes' sources sit at vpair and vdd - vload, so their VSB must
-    # stay inside the tables
-    set ceiling [dict get $input body_limit]
+    # The cascodes' sources sit at vpair and vdd - vload, so their VSB must
+    # stay inside the tables, with 50 mV for the nodes to settle around
+    # their targets.
+    set ceiling [expr {[dict get $input body_limit] - 0.05}]
     dict create vtail [expr {min($vtail, $ceiling)}] \
         vpair [expr {min($ceiling, round(($pair_low + $pair_high) / 2 / 0.005) * 0.005)}] \
         vload [expr {min($ceiling, round(($load_low + $load_high) / 2 / 0.005) * 0.005)}] \
@@ -357,21 +398,26 @@ proc gomtra::sizer::fit_budget {design input state points} {
 # so they move by half the difference of the two shortfalls.
 proc gomtra::sizer::correct_targets {input state results} {
     set margins [dict get $input margins]
-    set limit [dict get $input body_limit]
+    set limit [expr {[dict get $input body_limit] - 0.05}]
     set moved 0
     lassign [worst $results tail_margin] where value
     set short [expr {[dict get $margins tail] - $value}]
-    if {$short > 0.0005} {
+    if {$short > 1e-9} {
         dict set state nodes vtail [expr {min($limit, [dict get $state nodes vtail] + ceil($short / 0.005) * 0.005)}]
         set moved 1
     }
     foreach {node below above} {vpair pair ncas vload load pcas} {
         set below_short [expr {[dict get $margins $below] - [lindex [worst $results ${below}_margin] 1]}]
         set above_short [expr {[dict get $margins $above] - [lindex [worst $results ${above}_swing_margin] 1]}]
-        if {$below_short <= 0.0005 && $above_short <= 0.0005} {
+        if {$below_short <= 1e-9 && $above_short <= 1e-9} {
             continue
         }
-        set shift [expr {round(($below_short - $above_short) / 2.0 / 0.005) * 0.005}]
+        # at least one 5 mV step toward the device that is short
+        set half [expr {($below_short - $above_short) / 2.0}]
+        set shift [expr {($half > 0 ? 1 : -1) * max(1, round(abs($half) / 0.005)) * 0.005}]
+        if {$below_short > 1e-9 && $above_short > 1e-9} {
+            set shift 0
+        }
         if {$shift != 0} {
             dict set state nodes $node [expr {min($limit, [dict get $state nodes $node] + $shift)}]
             set moved 1
@@ -410,13 +456,32 @@ proc gomtra::sizer::settle_goal {input} {
 }
 
 proc gomtra::sizer::gain_goal {input} {
-    expr {pow(10, ([dict get $input gain min_db] + [dict get $input gain margin_db]) / 20.0)}
+    expr {[dict get $input gain min_db] + [dict get $input gain margin_db]}
+}
+
+proc gomtra::sizer::phase_goal {input} {
+    expr {[dict get $input phase_margin min_deg] + [dict get $input phase_margin margin_deg]}
+}
+
+# the lower of the gain at balance and at the swing, in dB
+proc gomtra::sizer::least_gain {figures} {
+    expr {min([dict get $figures gain_db], [dict get $figures gain_swing_db])}
+}
+
+proc gomtra::sizer::shorter {input role length} {
+    set allowed [lsort -real -decreasing [dict get $input lengths $role]]
+    set index [lsearch -exact -real $allowed $length]
+    if {$index < 0 || $index + 1 >= [llength $allowed]} {
+        return {}
+    }
+    lindex $allowed $index+1
 }
 
 # Tail current and pair size at the slowest point: for each pair size, the
-# least tail units; the pair that needs the least current wins, the smaller
-# one on a tie
-proc gomtra::sizer::size_settling {design input state point} {
+# least tail units. A pair that keeps the phase margin at the point where
+# it is least wins over one that does not, then the one that needs the
+# least current, then the smaller one.
+proc gomtra::sizer::size_settling {design input state point phase_point} {
     set group [dict get $input layout pair_group]
     set most [dict get $input layout most]
     set goal [settle_goal $input]
@@ -428,27 +493,32 @@ proc gomtra::sizer::size_settling {design input state point} {
         if {$tail eq ""} {
             continue
         }
-        if {$best eq "" || $tail < [lindex $best 1]} {
-            set best [list $pair $tail]
-        } elseif {$tail > [lindex $best 1] + 1} {
+        dict set trial counts tail $tail
+        set phase [dict get [evaluate [realize $design $input $trial] $phase_point] pm_deg]
+        set keeps [expr {$phase >= [phase_goal $input]}]
+        if {$best eq "" || $keeps > [lindex $best 2] || ($keeps == [lindex $best 2] && $tail < [lindex $best 1])} {
+            set best [list $pair $tail $keeps]
+        } elseif {$keeps == [lindex $best 2] && $tail > [lindex $best 1] + 1} {
             # past the best pair, a larger one only loads the summing node
             break
         }
     }
     if {$best ne ""} {
-        return $best
+        return [lrange $best 0 1]
     }
 
     # Nothing meets the goal: the most tail units, and the pair that
-    # settles fastest with them
+    # settles fastest with them, keeping the phase margin where one can
     set fastest {}
     for {set pair $group} {$pair <= $most} {incr pair $group} {
         set trial $state
         dict set trial counts pair $pair
         dict set trial counts tail $most
-        set value [dict get [evaluate [realize $design $input $trial] $point] settle_floor_ns]
-        if {$fastest eq "" || $value < [lindex $fastest 2]} {
-            set fastest [list $pair $most $value]
+        set trial_design [realize $design $input $trial]
+        set value [dict get [evaluate $trial_design $point] settle_floor_ns]
+        set keeps [expr {[dict get [evaluate $trial_design $phase_point] pm_deg] >= [phase_goal $input]}]
+        if {$fastest eq "" || $keeps > [lindex $fastest 3] || ($keeps == [lindex $fastest 3] && $value < [lindex $fastest 2])} {
+            set fastest [list $pair $most $value $keeps]
         }
     }
     lrange $fastest 0 1
@@ -472,22 +542,41 @@ proc gomtra::sizer::describe {state} {
     join $text ", "
 }
 
-# The figures that the requirements read, with the sense of their worst
+# The figures that the requirements read: figure, sense of its worst, the
+# goal sized to, the requirement, the goal as the requirement states it,
+# its unit and the design margin between the two
 proc gomtra::sizer::checks {input} {
-    list \
-        gain gain least [gain_goal $input] gain \
-        settle settle_floor_ns greatest [settle_goal $input] settle \
-        tail tail_margin least [dict get $input margins tail] headroom \
-        pair pair_margin least [dict get $input margins pair] headroom \
-        load load_margin least [dict get $input margins load] headroom \
-        ncas ncas_swing_margin least [dict get $input margins ncas] headroom \
-        pcas pcas_swing_margin least [dict get $input margins pcas] headroom
+    set gain [dict get $input gain]
+    set settle [dict get $input settle]
+    set phase [dict get $input phase_margin]
+    set rows [list \
+        gain gain_db least [gain_goal $input] gain [dict get $gain min_db] dB "[dict get $gain margin_db] dB" \
+        swing_gain gain_swing_db least [gain_goal $input] gain [dict get $gain min_db] dB "[dict get $gain margin_db] dB" \
+        settle settle_floor_ns greatest [settle_goal $input] settle [dict get $settle max_ns] ns \
+            "[format %g [expr {100 * [dict get $settle margin]}]] %" \
+        phase pm_deg least [phase_goal $input] phase [dict get $phase min_deg] deg "[dict get $phase margin_deg] deg"]
+    foreach {name figure} {tail tail_margin pair pair_margin load load_margin
+            ncas ncas_swing_margin pcas pcas_swing_margin} {
+        set value [dict get $input margins $name]
+        lappend rows $name $figure least $value headroom $value V {}
+    }
+    return $rows
+}
+
+# A figure against its goal, in the requirement's unit, with the goal bare
+# and with its margin
+proc gomtra::sizer::against {value goal bare unit margin} {
+    set text "[format %.4g $value] $unit; goal [format %g $bare] $unit"
+    if {$margin ne ""} {
+        append text ", [format %.4g $goal] $unit with its $margin margin"
+    }
+    return $text
 }
 
 # The points where each requirement's figure is worst
 proc gomtra::sizer::binding {input results} {
     set names {}
-    foreach {name figure sense goal requirement} [checks $input] {
+    foreach {name figure sense goal requirement bare unit margin} [checks $input] {
         lappend names [lindex [worst $results $figure $sense] 0]
     }
     lsort -unique $names
@@ -518,37 +607,82 @@ proc gomtra::sizer::choose {design input state active} {
     }
 
     lassign [worst $results settle_floor_ns greatest] slowest
-    set choice [size_settling $design $input $state [find_point $active $slowest]]
+    lassign [worst $results pm_deg] flattest
+    set choice [size_settling $design $input $state [find_point $active $slowest] [find_point $active $flattest]]
     dict set state counts pair [lindex $choice 0]
     dict set state counts tail [lindex $choice 1]
-    bind itail "tail [dict get $state counts tail] units on [dict get $state counts mirror] mirror units and pair [dict get $state counts pair] units, from settle_floor_ns" $slowest
+    bind itail "tail [dict get $state counts tail] units on [dict get $state counts mirror] mirror units and pair [dict get $state counts pair] units, from settle_floor_ns" \
+        $slowest settle_floor_ns greatest
 
+    # A longer device where the gain is short, if it raises the least gain
+    # over the points. At 5.5 V a longer cascode can lower it, because its
+    # substrate current grows with its VDS. Stability comes first: a choice
+    # may not take the phase margin under its goal, or lower it further
+    # where it is already short. Then the larger gain wins.
     set results [evaluate_all [realize $design $input $state] $active]
-    lassign [worst $results gain] lowest gain
-    if {$gain >= [gain_goal $input]} {
-        return [list $state 0]
-    }
-    set point [find_point $active $lowest]
-    set best {}
-    foreach role {pair ncas pcas load} {
-        set length [longer $input $role [dict get $state lengths $role]]
-        if {$length eq ""} {
-            continue
+    set lowest [lowest_gain_point $results]
+    set gain [least_gain [dict get $results $lowest]]
+    lassign [worst $results pm_deg] flattest
+    if {$gain < [gain_goal $input]} {
+        set best {}
+        foreach role {pair ncas pcas load} {
+            set length [longer $input $role [dict get $state lengths $role]]
+            if {$length eq ""} {
+                continue
+            }
+            set trial $state
+            dict set trial lengths $role $length
+            set trial [fit_budget $design $input $trial $active]
+            set trial_results [evaluate_all [realize $design $input $trial] $active]
+            set value [least_gain [dict get $trial_results [lowest_gain_point $trial_results]]]
+            set phase [lindex [worst $trial_results pm_deg] 1]
+            if {$value <= $gain + 0.01
+                    || ($phase < [phase_goal $input] && $phase < [dict get $results $flattest pm_deg])} {
+                continue
+            }
+            if {$best eq "" || $value > [lindex $best 1]} {
+                set best [list $role $value $trial]
+            }
         }
+        if {$best eq ""} {
+            return [list $state 0]
+        }
+        lassign $best role value state
+        bind length_$role "$role lengthened to [dict get $state lengths $role] um, from gain" \
+            $lowest gain_db
+        return [list $state 1]
+    }
+
+    # Where the phase margin is short, a shorter NMOS cascode raises the
+    # pole at its source, if the gain stays above its goal everywhere
+    set phase [dict get $results $flattest pm_deg]
+    set length [shorter $input ncas [dict get $state lengths ncas]]
+    if {$phase < [phase_goal $input] && $length ne ""} {
         set trial $state
-        dict set trial lengths $role $length
+        dict set trial lengths ncas $length
         set trial [fit_budget $design $input $trial $active]
-        set value [dict get [evaluate [realize $design $input $trial] $point] gain]
-        if {$best eq "" || $value > [lindex $best 1]} {
-            set best [list $role $value $trial]
+        set trial_results [evaluate_all [realize $design $input $trial] $active]
+        set trial_gain [least_gain [dict get $trial_results [lowest_gain_point $trial_results]]]
+        if {$trial_gain >= [gain_goal $input]
+                && [lindex [worst $trial_results pm_deg] 1] > $phase} {
+            bind shorten_ncas "ncas shortened to $length um, from pm_deg" $flattest pm_deg
+            return [list $trial 1]
         }
     }
-    if {$best eq ""} {
-        return [list $state 0]
+    list $state 0
+}
+
+# the point where the lower of the two gains is least
+proc gomtra::sizer::lowest_gain_point {results} {
+    set best {}
+    dict for {name figures} $results {
+        set value [least_gain $figures]
+        if {$best eq "" || $value < $best} {
+            set best $value
+            set where $name
+        }
     }
-    lassign $best role value state
-    bind length_$role "$role lengthened to [dict get $state lengths $role] um, from gain" $lowest
-    list $state 1
+    return $where
 }
 
 # The whole sizing; returns {design results misses}. The choices are made
@@ -558,6 +692,7 @@ proc gomtra::sizer::size {input tables points {log stdout}} {
     variable bound
     set bound {}
     set design [design $input $tables]
+    dict set design detail 0
     set group [dict get $input layout pair_group]
 
     # the largest VSB the tables hold
@@ -606,17 +741,18 @@ proc gomtra::sizer::size {input tables points {log stdout}} {
         set results {}
     }
 
-    # the loop's last check stands when it ended there
+    # every figure of the final sizes, the settling of the 1 V step and at
+    # the design current among them
     set design [realize $design $input $state]
-    if {![dict size $results]} {
-        set results [evaluate_all $design $points]
-    }
+    dict set design detail 1
+    set results [evaluate_all $design $points]
+    rebind $results
     set misses {}
-    foreach {name figure sense goal requirement} [checks $input] {
+    foreach {name figure sense goal requirement bare unit margin} [checks $input] {
         lassign [worst $results $figure $sense] where value
-        bind $figure "worst $figure [format %.4g $value]" $where
+        bind $figure "worst $figure [against $value $goal $bare $unit $margin]" $where
         if {$sense eq "least" ? $value < $goal - 1e-9 : $value > $goal + 1e-9} {
-            lappend misses [list $requirement $figure $value $where $goal]
+            lappend misses [list $requirement $figure $value $where $goal $bare $unit $margin]
         }
     }
     bind vtail "vtail [format %.3f [dict get $state nodes vtail]] V, from tail_margin" \
@@ -665,6 +801,12 @@ proc gomtra::sizer::sizes_text {design input generator} {
     lappend lines [format "    %-6s %s" vcmo_slope [dict get $input vcmo slope]]
     lappend lines "\}"
     lappend lines "set loads \{[dict get $design loads]\}"
+    # the step bench's largest step: the differential output step as a
+    # share of VDD, the drive per side for one volt of it, the mirror's floor
+    set nominal [dict get $input capacitors]
+    set ratio [expr {[dict get $nominal ci] / (2.0 * ([dict get $nominal cs] + [dict get $nominal cd]))}]
+    lappend lines [format "set bench \{step_vdd %s drive_ratio %s ibias_floor %s\}" \
+        [dict get $input settle step_vdd] [format %.6g $ratio] [dict get $input settle tail_floor]]
     return "[join $lines \n]\n"
 }
 
@@ -685,7 +827,7 @@ proc gomtra::sizer::predictions_text {results misses generator} {
         lappend lines "$point,bound.$choice,1"
     }
     foreach miss $misses {
-        lassign $miss requirement figure value where goal
+        lassign $miss requirement figure value where
         lappend lines "$where,miss.$requirement.$figure,[format %.6g $value]"
     }
     return "[join $lines \n]\n"
@@ -695,11 +837,15 @@ proc gomtra::sizer::report {design results misses log} {
     variable bound
     dict for {choice entry} $bound {
         lassign $entry text point
-        puts $log "gomtra: $text, bound at $point"
+        if {[string match worst* $text]} {
+            puts $log "gomtra: $text, at $point"
+        } else {
+            puts $log "gomtra: $text, bound at $point"
+        }
     }
     foreach miss $misses {
-        lassign $miss requirement figure value where goal
-        puts $log "gomtra: MISS $requirement: $figure [format %.4g $value] at $where, goal [format %.4g $goal]"
+        lassign $miss requirement figure value where goal bare unit margin
+        puts $log "gomtra: MISS $requirement: $figure [against $value $goal $bare $unit $margin], at $where"
     }
 }
 

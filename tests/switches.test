@@ -44,7 +44,7 @@ proc output {input file} {
 proc tables_without {name omit} {
     set folder [file join $::work $name]
     file mkdir $folder
-    foreach path [glob -directory $::built *.tbl.xz] {
+    foreach path [glob -directory $::built *.tbl.*] {
         if {![string match $omit [file tail $path]]} {
             file link -symbolic [file join $folder [file tail $path]] $path
         }
@@ -239,7 +239,7 @@ test miss-most {too few fingers allowed for s3: its best is written and marked} 
     lassign [switches $path -pending [file join $cases switches_pending]] status stdout stderr
     list $status [regexp {s3  \{n 2 p 2\}} [output $path integrator_sizes.tcl]] \
         [llength [lsearch -all [split [output $path integrator_predictions.csv] \n] "$cold,miss.s3.tau_ns,*"]] \
-        [lindex [split $stderr \n] 0]
+        [lsearch -inline [split $stderr \n] "*s3 *"]
 } -result {1 1 1 {gomtra: s3 is missed and the sizing input does not name it as a known miss}}
 
 test error-nokit {a kit that is not on this machine} -body {

@@ -36,7 +36,9 @@ proc size_of {sizes role} {
 
 # A device is written as m copies of one finger, the device that the tables
 # measure, because LVS merges the layout's fingers as parallel devices and
-# only m multiplies.
+# only m multiplies. Each finger gets the junctions of a folded unit's inner
+# finger, as the tables and the layout have them: half of a shared 0.29 um
+# contacted diffusion on each side.
 proc device {sizes name role drain gate source {units {}}} {
     set size [size_of $sizes $role]
     lassign [lmap key {type w l nf m} {dict get $size $key}] type w l nf m
@@ -44,8 +46,11 @@ proc device {sizes name role drain gate source {units {}}} {
         set units $m
     }
     set body [expr {$type eq "n" ? "vss" : "vdd"}]
-    format "X%s %s %s %s %s %s W=%g L=%g nf=1 m=%d" \
-        $name $drain $gate $source $body [model $type] $w $l [expr {$nf * $units}]
+    set area [expr {0.145 * $w}]
+    set perimeter [expr {$w + 0.29}]
+    format "X%s %s %s %s %s %s W=%g L=%g nf=1 m=%d AD=%g AS=%g PD=%g PS=%g" \
+        $name $drain $gate $source $body [model $type] $w $l [expr {$nf * $units}] \
+        $area $area $perimeter $perimeter
 }
 
 proc netlist {sizes input} {
@@ -76,7 +81,7 @@ proc netlist {sizes input} {
 # Bench-level bias: ideal currents into one unit of each biased device, with
 # its source held at the node voltage the design wants, so the gates track
 # the corner, temperature and body effect without a bias generator.
-proc bench_bias {sizes targets loads input} {
+proc bench_bias {sizes targets loads bench input} {
     foreach key {ibias itail vtail vpair vload vcmo_3v0 vcmo_slope} {
         if {![dict exists $targets $key]} {
             error "targets have no $key"
@@ -96,6 +101,12 @@ proc bench_bias {sizes targets loads input} {
         }
         lappend sides [format %s_side=%g $key $side]
     }
+    foreach key {step_vdd drive_ratio ibias_floor} {
+        if {![dict exists $bench $key] || ![string is double -strict [dict get $bench $key]]
+                || [dict get $bench $key] <= 0} {
+            error "bench needs a positive number for $key"
+        }
+    }
     dict with targets {}
     set unit [expr {$itail / 2.0}]
     set lines [list \
@@ -105,7 +116,12 @@ proc bench_bias {sizes targets loads input} {
         ".param [join $sides]" \
         "Vsupply vdd 0 {vdd}" \
         "Vground vss 0 0" \
-        [format "Ibias vdd ibias %g" $ibias] \
+        "* the mirror's input, which the step bench lowers to the bias generator's" \
+        "* floor for the integrator's largest step, step_amp per side" \
+        ".param ibias_share=1" \
+        [format ".csparam ibias_floor=%g" [dict get $bench ibias_floor]] \
+        [format ".csparam step_amp={%g * vdd * %g}" [dict get $bench step_vdd] [dict get $bench drive_ratio]] \
+        [format "Ibias vdd ibias {ibias_share * %g}" $ibias] \
         "" \
         {*}[replica $sizes $unit pair RPAIR vcmi rtail "vdd vcmi" \
             "Vrtail rtail 0 $vtail" "input common mode: tail node at vtail"] \
@@ -141,13 +157,13 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     }
     lassign $argv input cell bias
     source $input
-    foreach name {sizes targets loads} {
+    foreach name {sizes targets loads bench} {
         if {![info exists $name]} {
             puts stderr "$input sets no $name"
             exit 1
         }
     }
-    set texts [list [netlist $sizes $input] [bench_bias $sizes $targets $loads $input]]
+    set texts [list [netlist $sizes $input] [bench_bias $sizes $targets $loads $bench $input]]
     foreach path [list $cell $bias] text $texts {
         set channel [open $path w]
         puts -nonewline $channel $text

@@ -49,6 +49,35 @@ test settle-no-output {a deck without the output node gives errors and no figure
     list [dict exists $figures settle_ns] [expr {[llength $errors] > 0}]
 } -result {0 1}
 
+# the integrator's largest step out at 5 ns and back at 50 ns, each against
+# the end of its own window; 0.1 ns delay plus 6.908 tau
+test real-out-slower {the slower step counts when it is the step out} -body {
+    list [near [figure real_out_slower settle_real_ns] 20.824 0.02] \
+        [near [figure real_out_slower settle_back_ns] 13.916 0.02]
+} -result {1 1}
+
+test real-back-slower {the slower step counts when it is the step back} -body {
+    list [near [figure real_back_slower settle_real_ns] 20.824 0.02] \
+        [near [figure real_back_slower settle_out_ns] 13.916 0.02]
+} -result {1 1}
+
+test real-just-inside {0.99 mV from 20 ns is inside the band of the step out} -body {
+    near [figure real_just_inside settle_real_ns] 15.0 0.05
+} -result 1
+
+test real-just-outside {1.01 mV until 40 ns is outside the band of the step out} -body {
+    near [figure real_just_outside settle_real_ns] 35.0 0.05
+} -result 1
+
+test real-no-return {a window with no step reads the whole window} -body {
+    figure real_no_return settle_real_ns
+} -result 44.5
+
+test real-no-output {a deck without the output node gives errors and no figure} -body {
+    lassign [run_deck [file join $::cases real_no_output.sp]] figures errors
+    list [dict exists $figures settle_real_ns] [expr {[llength $errors] > 0}]
+} -result {0 1}
+
 # AC figures against the two-pole formula: 60 dB, ugf 91.018 MHz, pm 65.593 deg
 test ac-gain {DC gain of the two-pole case} -body {
     near [figure ac_two_pole gain_db] 60.0 0.01

@@ -11,3 +11,4 @@ set targets {
     ibias 25e-6 itail 150e-6 vtail 0.45 vpair 0.85 vload 0.42 vcmo_3v0 1.75 vcmo_slope 0.5
 }
 set loads {ci 24.85 cs 11.03 cd 11.03 cl 11.03}
+set bench {step_vdd 0.341 drive_ratio 1.25 ibias_floor 0.9}

@@ -12,10 +12,9 @@ GENERATED := cells/ota.spice benches/ota_bias.inc cells/integrator.spice cells/c
 LAYOUTS := build/gds/ota.gds
 CORNERS := tt ss ff sf fs
 TABLE_DIR := build/tables
-TABLES := $(CORNERS:%=$(TABLE_DIR)/%.done) $(TABLE_DIR)/widths.done \
-	$(CORNERS:%=$(TABLE_DIR)/switch_%.done)
+TABLES := $(CORNERS:%=$(TABLE_DIR)/%.done) $(CORNERS:%=$(TABLE_DIR)/switch_%.done)
 
-.PHONY: all tables table-runs sizes netlists layouts typical accuracy study proof \
+.PHONY: all tables table-runs sizes netlists layouts typical accuracy study proof proof-sets \
 	integrator cost test unit-tests check-generated check clean
 
 all: tables sizes netlists layouts typical
@@ -37,8 +36,9 @@ $(TABLE_DIR)/switch_%.done: tables/switch.sp tables/switch.tcl tables/build.tcl 
 	touch $@
 
 # the reader against direct operating points, 100 random biases per case,
-# and the second width against the unit width
-accuracy: tables
+# and the second width against the unit width; the second width's tables
+# feed nothing else, so only this target builds them
+accuracy: tables $(TABLE_DIR)/widths.done
 	tclsh tables/accuracy.tcl $(TABLE_DIR) build/accuracy 100
 	tclsh tables/width_error.tcl $(TABLE_DIR)
 
@@ -75,12 +75,27 @@ typical: netlists
 	signoff sim $(CONFIG) ota_step --schematic --corner tt
 
 # the sizer's predictions against ngspice on the schematic at every grid
-# point, and the switches' worst on-resistance against an operating point
-proof: netlists
+# point, then on the long-cascode requirement set, and the switches' worst
+# on-resistance against an operating point. The committed predictions hold
+# the layout's wiring, so the proof predicts the schematic view again.
+PROOF_BENCHES := ota_ac ota_op ota_step ota_swing
+proof: tables netlists
 	tclsh gomtra/switch_proof.tcl
-	signoff sim $(CONFIG) ota_ac ota_op --schematic --at temp=-40,27,125 --at vdd=3.0,5.5 \
+	mkdir -p build/proof
+	tclsh gomtra/gomtra.tcl predict design/ota.tcl cells/ota_sizes.tcl build/proof/ota_schematic.csv -view schematic
+	signoff sim $(CONFIG) $(PROOF_BENCHES) --schematic --at temp=-40,27,125 --at vdd=3.0,5.5 -j $(JOBS) \
 		> build/proof_sim.log 2>&1 || { tail -20 build/proof_sim.log; exit 1; }
-	tclsh gomtra/proof.tcl cells/ota_predictions.csv build/signoff/sdm.sim.ota_ac+ota_op/spec
+	tclsh gomtra/proof.tcl build/proof/ota_schematic.csv \
+		build/signoff/sdm.sim.$(subst $(space),+,$(PROOF_BENCHES))/spec
+	tclsh gomtra/proof_set.tcl --cores $(JOBS) tests/cases/ota_long_cascode.tcl build/proof/long_cascode
+
+# the proof on the other requirement sets, outside CI; each leaves its table
+# in build/proof/NAME/proof.txt
+PROOF_SETS := heavy_load slow_settle
+proof-sets: tables
+	status=0; for set in $(PROOF_SETS); do \
+		tclsh gomtra/proof_set.tcl --cores $(JOBS) tests/cases/ota_$$set.tcl build/proof/$$set || status=1; \
+	done; exit $$status
 
 # the integrator's rows on the schematic over the grid, until its layout
 # lets signoff judge them
@@ -115,8 +130,8 @@ check-generated: tables
 	tclsh tables/resistors.tcl build/generated/resistor_tc.md build/generated
 	cmp doc/resistor_tc.md build/generated/resistor_tc.md
 	tclsh tables/build.tcl sample $(TABLE_DIR) build/generated
-	cmp tests/cases/nfet_g5v0d10v5_ss_t125_v3_l1000.tbl build/generated/nfet_g5v0d10v5_ss_t125_v3_l1000.tbl
-	cmp tests/cases/pfet_g5v0d10v5_ss_t125_v3_l1000.tbl build/generated/pfet_g5v0d10v5_ss_t125_v3_l1000.tbl
+	cmp tests/cases/nfet_g5v0d10v5_ss_t125_l1000.tbl build/generated/nfet_g5v0d10v5_ss_t125_l1000.tbl
+	cmp tests/cases/pfet_g5v0d10v5_ss_t125_l1000.tbl build/generated/pfet_g5v0d10v5_ss_t125_l1000.tbl
 
 unit-tests: tables
 	tclsh tests/all.tcl

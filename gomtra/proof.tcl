@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # The sizer's predictions against ngspice on the schematic, at every grid point
 #
-#   signoff sim signoff/sdm.toml ota_ac ota_op --schematic --at temp=-40,27,125 --at vdd=3.0,5.5
-#   tclsh gomtra/proof.tcl cells/ota_predictions.csv build/signoff/sdm.sim.ota_ac+ota_op/spec
+#   signoff sim signoff/sdm.toml ota_ac ota_op ota_step ota_swing --schematic \
+#       --at temp=-40,27,125 --at vdd=3.0,5.5
+#   tclsh gomtra/proof.tcl build/proof/ota_schematic.csv \
+#       build/signoff/sdm.sim.ota_ac+ota_op+ota_step+ota_swing/spec
 #
 #   tclsh gomtra/proof.tcl [--points FILE | --limits FILE] PREDICTIONS SPECDIR...
 #
@@ -16,20 +18,27 @@ namespace eval proof {
     variable temperatures {-40 27 125}
     variable supplies {3.0 5.5}
 
-    # prediction, bench, measured figure, log in the run folder, conversion, limit
+    # prediction, bench, measured figure, log in the run folder, conversion,
+    # limit. The step bench's settle_ns is its 1 V step. The predicted
+    # settle_ns, the real step at the design current, has no bench and is
+    # left out.
     variable figures {
-        gain              ota_ac gain_db           run.log  from_db 20 %
-        ugf_mhz           ota_ac ugf_mhz           run.log  as_is   20 %
-        tail_margin       ota_op tail_margin       post.log as_is   20 %
-        pair_margin       ota_op pair_margin       post.log as_is   20 %
-        ncas_margin       ota_op ncas_margin       post.log as_is   20 %
-        pcas_margin       ota_op pcas_margin       post.log as_is   20 %
-        load_margin       ota_op load_margin       post.log as_is   20 %
-        ncas_swing_margin ota_op ncas_swing_margin post.log as_is   20 %
-        pcas_swing_margin ota_op pcas_swing_margin post.log as_is   20 %
-        vb1               ota_op vb1_v             run.log  as_is   20 mV
-        vb2               ota_op vb2_v             run.log  as_is   20 mV
-        vcmi              ota_op vcmi_v            run.log  as_is   20 mV
+        gain              ota_ac    gain_db           run.log  from_db 20 %
+        ugf_mhz           ota_ac    ugf_mhz           run.log  as_is   20 %
+        pm_deg            ota_ac    pm_deg            run.log  as_is    5 deg
+        tail_margin       ota_op    tail_margin       post.log as_is   20 %
+        pair_margin       ota_op    pair_margin       post.log as_is   20 %
+        ncas_margin       ota_op    ncas_margin       post.log as_is   20 %
+        pcas_margin       ota_op    pcas_margin       post.log as_is   20 %
+        load_margin       ota_op    load_margin       post.log as_is   20 %
+        ncas_swing_margin ota_op    ncas_swing_margin post.log as_is   20 %
+        pcas_swing_margin ota_op    pcas_swing_margin post.log as_is   20 %
+        vb1               ota_op    vb1_v             run.log  as_is   20 mV
+        vb2               ota_op    vb2_v             run.log  as_is   20 mV
+        vcmi              ota_op    vcmi_v            run.log  as_is   20 mV
+        settle_1v_ns      ota_step  settle_ns         run.log  as_is   10 %
+        settle_floor_ns   ota_step  settle_real_ns    run.log  as_is   10 %
+        gain_swing        ota_swing gain_swing_db     run.log  from_db 20 %
     }
 
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -249,7 +258,7 @@ proc proof::runs {folders points report unusable} {
             }
         }
         if {!$held} {
-            lappend failures "$folder: no run folders of [join $benches { or }]"
+            lappend failures "$folder: no run folders of [join [lrange $benches 0 end-1] {, }] or [lindex $benches end]"
             set bad_folder 1
         }
     }
@@ -351,7 +360,8 @@ proc proof::convert {conversion value} {
     fail "unknown conversion '$conversion'"
 }
 
-# The error in the limit's unit: per cent of the measured value, or mV
+# The error in the limit's unit: per cent of the measured value, mV or
+# degrees
 proc proof::deviation {predicted measured unit} {
     switch $unit {
         % {
@@ -361,6 +371,7 @@ proc proof::deviation {predicted measured unit} {
             return [expr {100.0 * ($predicted - $measured) / abs($measured)}]
         }
         mV {return [expr {1000.0 * ($predicted - $measured)}]}
+        deg {return [expr {double($predicted - $measured)}]}
     }
     fail "unknown limit unit '$unit'"
 }

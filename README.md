@@ -13,7 +13,8 @@ On a fresh machine, from the repository root:
     make check    # what CI runs: tables, unit tests, the sizer's proof, the integrator's rows, then signoff run signoff/sdm.toml
 
 `make tables` alone builds the device tables under `build/tables`, one
-ngspice worker per process corner (`JOBS=N` sets the number of workers);
+ngspice worker per process corner (`JOBS=N` sets the number of workers),
+compressed with zstd;
 `doc/device_tables.md` gives what they hold and what they cost. `make accuracy` compares the table reader with direct
 ngspice operating points, and `make study` reruns the ideal-loop study behind
 `doc/thesis_numbers.md`.
@@ -22,7 +23,9 @@ ngspice operating points, and `make study` reruns the ideal-loop study behind
 size design/ota.tcl`) and writes `cells/ota_sizes.tcl` and
 `cells/ota_predictions.csv`. The netlist and layout generators read the
 sizes file, and `make proof` compares the predictions with ngspice at every
-grid point. `doc/ota_sizing.md` describes the sizer and its results.
+grid point, for the OTA's own requirements and for a set with long
+cascodes that asks for more gain. `make proof-sets` does the same for two
+more requirement sets, a heavy load and a slow settling row, outside CI. `doc/ota_sizing.md` describes the sizer and its results.
 `make sizes` also sizes the integrator's switches and their drivers
 (`tclsh gomtra/gomtra.tcl switches design/integrator.tcl`, writing
 `cells/integrator_sizes.tcl` and `cells/integrator_predictions.csv`), as
@@ -45,6 +48,7 @@ out.
 | tclsh 8.6 with tcltest | Gomtra, netlist generators and unit tests |
 | python3 with numpy | SNDR measurement, ideal-loop study and their tests |
 | ngspice 45 | benches |
+| zstd, xz | the device tables and the switch tables |
 | Magic 8.3 | layout generators, extraction |
 | netgen, KLayout | LVS and DRC, run by signoff |
 | signoff | the project's sign-off (`signoff help`) |

@@ -116,29 +116,25 @@ proc unit_shape {role} {
     list [dict get $size type] $width [dict get $size l] [dict get $size nf]
 }
 
-# Each unit has an even number of fingers, so it starts and ends on its
-# source and neighbours with the same source share a diffusion.
+# A unit is given by its strips from left to right. Neighbours of one shape
+# share a diffusion where the strip between them is on the same net.
 proc islands {units} {
     set result {}
     set shape {}
-    set source {}
+    set strips {}
     foreach unit $units {
-        lassign $unit role gate drain unit_source
+        lassign $unit role gate nets
         set unit_shape [unit_shape $role]
-        set folds [lindex $unit_shape 3]
-        if {$unit_shape ne $shape || $unit_source ne $source} {
+        if {$unit_shape ne $shape || [lindex $nets 0] ne [lindex $strips end]} {
             if {$shape ne {}} {
                 lappend result [list $shape $strips $gates]
             }
             set shape $unit_shape
-            set source $unit_source
-            set strips [list $source]
+            set strips [lrange $nets 0 0]
             set gates {}
         }
-        for {set finger 0} {$finger < $folds} {incr finger} {
-            lappend gates $gate
-            lappend strips [expr {$finger % 2 == 0 ? $drain : $source}]
-        }
+        lappend strips {*}[lrange $nets 1 end]
+        lappend gates {*}[lrepeat [expr {[llength $nets] - 1}] $gate]
     }
     lappend result [list $shape $strips $gates]
 }
@@ -355,18 +351,26 @@ proc strip_to_bar {row x side} {
     rect m1 [expr {$x - 0.165}] [strip_end $row $x $side] [expr {$x + 0.165}] $y
 }
 
-# units of a row, the negative half on the left
+# Units of a row, the negative half on the left. Each unit has an even
+# number of fingers, so it starts and ends on its source.
 proc unit_list {role gate drain source count} {
-    lrepeat $count [list $role $gate $drain $source]
+    set nets [list $source]
+    for {set finger 0} {$finger < [dict get $::sizes $role nf]} {incr finger} {
+        lappend nets [expr {$finger % 2 == 0 ? $drain : $source}]
+    }
+    lrepeat $count [list $role $gate $nets]
+}
+
+proc other_side {net} {
+    set swap {ndn ndp ndp ndn outn outp outp outn pdn pdp pdp pdn inp inn inn inp}
+    expr {[dict exists $swap $net] ? [dict get $swap $net] : $net}
 }
 
 proc mirrored {units} {
-    set swap {ndn ndp ndp ndn outn outp outp outn pdn pdp pdp pdn inp inn inn inp}
     set result {}
     foreach unit [lreverse $units] {
-        lappend result [lmap word $unit {
-            expr {[dict exists $swap $word] ? [dict get $swap $word] : $word}
-        }]
+        lassign $unit role gate nets
+        lappend result [list $role [other_side $gate] [lmap net [lreverse $nets] {other_side $net}]]
     }
     return $result
 }
@@ -414,8 +418,8 @@ if {[catch {
     box values 0 0 0 0
 
     set dummy [unit_list pair vss vss vss 1]
-    set a_unit [list pair inp ndn tail]
-    set b_unit [list pair inn ndp tail]
+    set a_unit [lindex [unit_list pair inp ndn tail 1] 0]
+    set b_unit [lindex [unit_list pair inn ndp tail 1] 0]
     set pair_row_1 {}
     set pair_row_2 {}
     for {set group 0} {$group < $pair_units / 4} {incr group} {
@@ -425,12 +429,28 @@ if {[catch {
     set pair_row_1 [concat $dummy $pair_row_1 $dummy]
     set pair_row_2 [concat $dummy $pair_row_2 $dummy]
 
+    # The tail row mirrors about the axis with the mirror in its middle. An
+    # odd tail count puts one tail unit on the axis between the mirror's
+    # halves. With an odd mirror too, no whole units can mirror, so that
+    # tail unit is split into two halves of its fingers, one at each end of
+    # the row. With two fingers to a unit, each half is one finger with its
+    # drain outermost.
     set tail_count [dict get $sizes tail m]
-    set tail_left [expr {$tail_count / 2}]
-    set tail_units [concat \
-        [unit_list tail ibias tail vss $tail_left] \
-        [unit_list mirror ibias ibias vss [dict get $sizes mirror m]] \
-        [unit_list tail ibias tail vss [expr {$tail_count - $tail_left}]]]
+    set mirror_count [dict get $sizes mirror m]
+    set tail_side [unit_list tail ibias tail vss [expr {$tail_count / 2}]]
+    set mirror_units [unit_list mirror ibias ibias vss $mirror_count]
+    if {$tail_count % 2 == 0} {
+        set tail_middle $mirror_units
+    } elseif {$mirror_count % 2 == 0} {
+        set mirror_side [lrange $mirror_units 0 [expr {$mirror_count / 2 - 1}]]
+        set tail_middle [concat $mirror_side [unit_list tail ibias tail vss 1] $mirror_side]
+    } else {
+        set tail_middle $mirror_units
+        set nets [lindex [unit_list tail ibias tail vss 1] 0 2]
+        set half [lreverse [lrange $nets 0 [expr {[llength $nets] / 2}]]]
+        set tail_side [concat [list [list tail ibias $half]] $tail_side]
+    }
+    set tail_units [concat $tail_side $tail_middle [mirrored $tail_side]]
 
     set ncas_half [unit_list ncas vb1 outn ndn [dict get $sizes ncas m]]
     set ncas_units [concat $ncas_half [mirrored $ncas_half]]

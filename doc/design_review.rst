@@ -329,3 +329,96 @@ entered here as the parts that carry them are built.
        calibration over 200000 records (``python3
        benches/ideal_loop_study.py``) leaves +0.001 dB; see
        ``doc/thesis_numbers.md``.
+
+Fourth review
+-------------
+
+The fourth review ran the tables, the sizer and the integrator against
+requirement sets the sizer had not seen and against second simulations.
+The sizer's half of its findings is entered here; the integrator's half
+(R4-4's integrator rows, R4-5 to R4-8) comes with the integrator's repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 31 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The 5 V devices draw an impact-ionization current from drain to
+       bulk that the model's gds leaves out. With long cascodes at 5.5 V
+       the predicted gain was up to 2.8 dB high, and a set asking for more
+       gain than the devices give got sizes predicted at 79.8 dB that read
+       42.5 dB at ss, 125 C, 5.5 V.
+     - high
+     - The tables record ISUB_ID and its slope GSUB_ID in columns of their
+       own, on a VDS grid of 100 mV from 1.1 to 4.0 V, and the reader gives
+       ISUB_W and GSUB_W (``doc/device_tables.md``). Every output
+       conductance in ``gomtra/ota.tcl`` carries each device's gsub. The
+       sizer lengthens a device only where that raises the least gain over
+       the points, because at 5.5 V a longer cascode can lower it.
+     - Tests built-gsub-nfet_g5v0d10v5, built-gsub-pfet_g5v0d10v5 and
+       built-isub in ``tests/tables.test`` (within 0.2 % of a 1 mV
+       difference in ngspice where gsub exceeds gds). The proof on the
+       long-cascode set, cascodes of 1 and 2 um only (``make proof``):
+       gain within 1.23 % of ngspice at all 42 points, and the sizer now
+       predicts the set's gain miss at 5.5 V (66.9 dB) where the schematic
+       reads it.
+   * - R4-10
+     - The first fix put gds + gsub into the cascode's own resistance,
+       where the cascode multiplies it; on the committed OTA's NMOS side
+       at ss, 125 C, 5.5 V that read 2.79 times too low.
+     - high
+     - The substrate current flows to the bulk, AC ground, so the lower
+       device's gsub adds to its gds and the cascode's sits across the
+       output: Gout = gsub3 + 1 / (r1 + r3 + (gm3 + gmb3) r3 r1).
+     - Tests half-stack-nmos and half-stack-pmos in
+       ``tests/ota_model.test``: the half stacks of the committed sizes at
+       ss, 125 C, 5.5 V with the output at the swing's edge, against a DC
+       sweep, within 5 % (NMOS +1.1 %, 3.7 times too low without gsub).
+   * - R4-2
+     - The settling prediction added the switch's RC to the time as a
+       delay, +8.8 % to -8.4 % off between 1 ohm and 2 kohm.
+     - medium
+     - ``gomtra/settle.tcl`` steps the step bench's half circuit with each
+       switch in series with its capacitor, so the resistance slows the
+       charge transfer with Cs and Cd.
+     - Tests settle-no-switch, settle-switch-small and
+       settle-switch-dominates in ``tests/settle.test`` against the one-
+       and two-pole step responses. The proof's settling of the real step
+       within 10 % on all four requirement sets, the heavy load among them
+       (-7.69 %).
+   * - R4-3
+     - Phase margin predicted 81.9 degrees against 71.1 in ngspice, and
+       65.9 against 42.7 with 2 um cascodes; no row read phase margin.
+     - high
+     - The cascode-source pole takes every capacitance on its node, the
+       cascode's as its source sees it (CSS_W), and two right-half-plane
+       zeros enter: the pair's drain-gate coupling (CDG_W) and the
+       cascode's drain-source coupling (CDS_W). Phase margin is a
+       requirement of ``design/ota.tcl`` (60 degrees plus 5), which the
+       sizer holds in its pair and length choices, and the row ota_pm
+       holds it after extraction.
+     - Row ota_pm over the grid on the extracted OTA (70.55 degrees at fs,
+       -40 C, 3.0 V). The proof's phase margin within 1.09 degrees on all
+       four sets. Tests phase-just-past, phase-just-inside and the worst
+       pick in both orders in ``tests/ota_model.test``; capacitance-ac and
+       built-cdg in ``tests/tables.test`` for the new columns.
+   * - R4-4
+     - The sizer sized and the step bench tested a 1 V step, where the
+       integrator makes 1.88 V at 5.5 V; a 1.88 V step with bias at 90 %
+       did not settle within the phase.
+     - high
+     - ``design/ota.tcl`` sizes the integrator's largest step, 0.341 VDD,
+       at 90 % of the tail current with the whole output-load budget. The
+       step bench runs it out from balance and back after the locked 1 V
+       step, in the same run, with the mirror fed 90 % by ``alterparam``.
+       The tail grows from 131 to 200 uA. The halved-tail fault now aims
+       at this row.
+     - Row ota_settle_real over the grid on the extracted OTA (25.56 ns at
+       ss, 125 C, 5.5 V); the fault tail_halved fails it with 44.13 ns.
+       The integrator's own rows take the real step with the integrator's
+       repair.

@@ -93,27 +93,31 @@ of the sizing input.
 
 These figures are from the run that wrote the committed
 `cells/integrator_sizes.tcl` and `cells/integrator_predictions.csv`
-(`tclsh gomtra/gomtra.tcl switches design/integrator.tcl` at 8b82b7e, 42
-points in 47.6 s, most of it reading the OTA's tables for vcmi and vb3).
+(`tclsh gomtra/gomtra.tcl switches design/integrator.tcl` in `make sizes`,
+42 points in 24.1 s), after the OTA was sized for the integrator's real
+step. The OTA's pair now runs at a higher current density, so vcmi sits
+higher and the NMOS bottom-plate switches s1 and s2 have less overdrive:
+they grew from 2 and 3 fingers to 3 and 6. c4 went from a transmission
+gate to two PMOS fingers.
 
 | Switch | Kind | n | p | Worst R (ohm) | Worst tau (ns) | At | Node (V) |
 |---|---|---|---|---|---|---|---|
-| s1 | NMOS | 2 | 0 | 1293 | 0.565 | fs_cold_low, -40 C, 3.0 V | 1.513 |
-| s2 | NMOS | 3 | 0 | 1278 | 0.559 | fs_cold_low, -40 C, 3.0 V | 1.563 |
+| s1 | NMOS | 3 | 0 | 1335 | 0.584 | fs_cold_low, -40 C, 3.0 V | 1.568 |
+| s2 | NMOS | 6 | 0 | 1263 | 0.552 | fs_cold_low, -40 C, 3.0 V | 1.618 |
 | s3 | transmission gate | 1 | 3 | 2009 | 0.570 | ss_cold_low, -40 C, 3.0 V | 1.680 |
 | s4 | PMOS | 0 | 4 | 1600 | 0.454 | sf_hot_high, -40 C, 3.0 V | 1.750 |
 | s5 | PMOS | 0 | 4 | 1600 | 0.454 | sf_hot_high, -40 C, 3.0 V | 1.750 |
 | s6 | PMOS | 0 | 1 | 2002 | 0.567 | ss_cold_low, 125 C, 3.0 V | 3.000 |
 | s7 | NMOS | 1 | 0 | 656 | 0.186 | ss_cold_low, 125 C, 3.0 V | 0.000 |
 | c1 | PMOS | 0 | 1 | 6400 | 0.754 | sf_hot_high, -40 C, 3.0 V | 1.750 |
-| c2 | PMOS | 0 | 1 | 14877 | 1.753 | sf_hot_high, -40 C, 3.0 V | 1.605 |
+| c2 | PMOS | 0 | 1 | 12980 | 1.529 | sf_hot_high, -40 C, 3.0 V | 1.622 |
 | c3 | transmission gate | 1 | 1 | 5197 | 0.613 | ss_cold_low, -40 C, 3.0 V | 1.745 |
-| c4 | transmission gate | 1 | 1 | 5196 | 0.612 | ss_cold_low, -40 C, 3.0 V | 1.747 |
+| c4 | PMOS | 0 | 2 | 20770 | 2.448 | sf_hot_high, -40 C, 3.0 V | 1.522 |
 
 | Driver | PMOS fingers driven | n | p | Fall tau (ns) | At | Rise tau (ns) | At |
 |---|---|---|---|---|---|---|---|
 | ph1 | 18 | 1 | 2 | 0.094 | fs_cold_low, 125 C, 3.0 V | 0.142 | ss_cold_low, 125 C, 3.0 V |
-| ph2 | 12 | 1 | 2 | 0.062 | fs_cold_low, 125 C, 3.0 V | 0.094 | ss_cold_low, 125 C, 3.0 V |
+| ph2 | 14 | 1 | 2 | 0.073 | fs_cold_low, 125 C, 3.0 V | 0.110 | ss_cold_low, 125 C, 3.0 V |
 | selp | 1 | 1 | 1 | 0.005 | fs_cold_low, 125 C, 3.0 V | 0.016 | ss_cold_low, 125 C, 3.0 V |
 | seln | 1 | 1 | 1 | 0.005 | fs_cold_low, 125 C, 3.0 V | 0.016 | ss_cold_low, 125 C, 3.0 V |
 
@@ -132,7 +136,8 @@ would need a complement of ph2e, which has no driver.
 
 The CMFB's switches take a tenth of the settling row, 3 ns, because Cr has
 the whole phase to settle and a smaller switch leaves less charge on it
-(`doc/cmfb.md`). All four stay at one finger a device.
+(`doc/cmfb.md`). c1 to c3 stay at one finger a device, and c4 takes two
+PMOS fingers.
 
 ## Proof
 
@@ -141,12 +146,13 @@ a switch's predicted on-resistance is greatest, writes a deck with that
 corner's models and temperature, the switch's fingers, the gates at the
 rails and the node at its voltage, and reads the resistance from an
 operating point with 25 mV across the switch. It fails beyond 20 % and on a
-deck that prints no result. The run on the committed outputs gave:
+deck that prints no result. The run on the committed outputs (`make proof`
+at commit 0b7c7e2) gave:
 
 | Switch | At | Node (V) | Predicted (ohm) | ngspice (ohm) | Error |
 |---|---|---|---|---|---|
 | s3, n 1 p 3 | ss_cold_low, -40 C, 3.0 V | 1.680 | 2009 | 1841 | +9.1 % |
-| s1, n 2 p 0 | fs_cold_low, -40 C, 3.0 V | 1.513 | 1293 | 1292 | +0.0 % |
+| s1, n 3 p 0 | fs_cold_low, -40 C, 3.0 V | 1.568 | 1335 | 1334 | +0.0 % |
 
 The transmission gate reads 9 % high for a reason other than the tables. In
 the deck the other terminal is 25 mV above the node, so the PMOS has its
@@ -157,9 +163,9 @@ proof's deck, not committed). The prediction is therefore
 conservative by 7 to 10 % for a transmission gate near its weakest point. For
 a single device the proof places the 25 mV so that its source sits at the
 node, as in the tables. A one-off run of the same script on the other
-switches (`-switches "s2 s4 s5 s6 s7 c1 c2 c3 c4"`) gave s2, s4, s5, s6, s7,
-c1 and c2 within 0.1 % and c3 and c4, both transmission gates, at +7.7 % and
-+7.6 %.
+switches of the earlier sizes (`-switches "s2 s4 s5 s6 s7 c1 c2 c3 c4"`,
+before the OTA's resizing) gave s2, s4, s5, s6, s7, c1 and c2 within 0.1 %
+and c3 and c4, then both transmission gates, at +7.7 % and +7.6 %.
 
 The levels vcmi, vcmo and vb3 set the node ranges. vcmi comes from the
 OTA's replica formula, which `make proof` already compares with ngspice.

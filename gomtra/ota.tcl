@@ -397,6 +397,8 @@ proc gomtra::ota::evaluate {design point} {
         set miller [expr {[dict get $pair_now gm] / $follower}]
         set summing [expr {[dict get $pair_now cgg] + $miller * ([dict get $pair_now cgd] + [dict get $wires pair_gate_drain]) \
             + [dict get $wires pair_gate_drain] + [dict get $wires input]}]
+        # While slewing, the on device carries the whole tail, at about
+        # sqrt(2) times its balanced gm: the follower the tail node rides on.
         set circuit [dict create \
             cp $summing cp_slewing [expr {$summing - ([dict get $pair_now cgs] - [dict get $pair_now cgd])}] \
             ci $ci cl $output_load branches $branches \

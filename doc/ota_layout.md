@@ -5,9 +5,9 @@ generated sizes file `cells/ota_sizes.tcl`, the same file the netlist is
 written from, so a new sizing redraws the cell without edits. `make layouts`
 runs it and writes `build/gds/ota.gds`; no layout output is committed. With
 the sizer's sizes for the integrator's real step (5 um fingers, two to a
-unit) `signoff run signoff/sdm.toml` reports ota.area_um2 = 11051 at commit
-0b7c7e2, against 6202.1 for the first sizer's sizes and 2630 for the hand
-sizes.
+unit) `signoff run signoff/sdm.toml` reports ota.area_um2 = 11051 (CI run
+of this landing), against 6202.1 for the first sizer's sizes and 2630 for
+the hand sizes.
 
 The cell is stacked on its vertical axis, from vss at the bottom to vdd at the
 top:

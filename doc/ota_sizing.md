@@ -153,9 +153,9 @@ The grid is the specification's seven corners at -40, 27 and 125 C and at
 3.0 and 5.5 V (`gomtra/grid.tcl`), and the test grid-equals-limits in
 `tests/sizer.test` holds it equal to `signoff/sdm.limits.toml`. Each corner
 brings its capacitor corner, and the MIM capacitance is computed from the
-kit's own parameter file for that corner. The sizing took 137 s on one core
-in `make sizes` here, against 70 s before the settling model stepped the
-network in time.
+kit's own parameter file for that corner. The sizing took 155.7 s in
+`make check-generated` of the clean-clone CI run of this landing, against
+70 s before the settling model stepped the network in time.
 
 ## Errors and misses
 
@@ -205,20 +205,21 @@ carry the larger current at the same margin.
 
 | Figure, worst over the grid | Predicted (layout) | Schematic | Extracted |
 |---|---|---|---|
-| gain (dB), ff, 125 C, 3.0 V | 70.50 | 70.4 | 70.43 |
-| gain at the swing (dB), ff, 125 C, 3.0 V | 66.96 | | 66.43 |
-| phase margin (degrees), fs, -40 C, 3.0 V | 70.60 | | 70.55 |
-| settling of the 1 V step (ns), ss, caps high, 125 C, 3.0 V | | | 17.55 |
-| settling of the real step at 90 % (ns), ss, caps high, 125 C, 5.5 V | 24.41 | | 25.56 |
+| gain (dB), ff, 125 C, 3.0 V | 70.50 | 70.43 | 70.43 |
+| gain at the swing (dB), ff, 125 C, 3.0 V | 66.96 | 66.43 | 66.43 |
+| phase margin (degrees), fs, -40 C, 3.0 V | 70.60 | 72.95 | 70.55 |
+| settling of the 1 V step (ns), ss, caps high, 125 C, 3.0 V | 17.05 | 17.35 | 17.55 |
+| settling of the real step at 90 % (ns), ss, caps high, 125 C, 5.5 V | 24.41 | 25.47 | 25.56 |
 | least margin of tail, pair, loads (V) | 0.2049 | | 0.2048 |
 | least cascode margin at the swing (V) | 0.1076 | | 0.1064 |
 | area (um2) | | | 11051 |
 
 The predicted figures are `cells/ota_predictions.csv` (layout view, with
-the wiring); the extracted ones come from `signoff run signoff/sdm.toml` at
-commit 0b7c7e2 on this machine, with every OTA row met at all 42 points.
-The schematic's figures against the schematic view of the predictions are
-the proof below.
+the wiring). The schematic has none of the layout's wiring, so its phase
+margin is 2.4 degrees higher. The schematic's figures are from `make proof`
+and the extracted ones from `signoff run signoff/sdm.toml`, both in the
+clean-clone CI run of this landing (2026-12-21), with every OTA row met at
+all 42 points.
 
 ## Planted faults on the sizes
 
@@ -306,7 +307,7 @@ The sets' sizes and their misses:
 |---|---|---|---|
 | long cascodes | 8 L1, 4 L1, 15 L1, 27 L2, 32 L2 | 200 uA | gain at the swing 66.9 dB at ss, 125 C, 5.5 V against 76 dB (named by the set) |
 | heavy load | 24 L1, 4 L0.5, 27 L1, 63 L2, 64 L2 | 400 uA | the tail at its 64-unit limit: settling 25.21 ns against 25 ns, gain at the swing 65.01 dB against 66 dB, both inside the rows |
-| slow settling | see `build/proof/slow_settle/ota_sizes.tcl` | | none |
+| slow settling | 8 L1, 4 L0.8, 5 L0.5, 10 L2, 22 L2 on a 6-unit mirror | 91.7 uA | none |
 
 The long-cascode set shows where the gain goes at 5.5 V: with 1 um
 cascodes the gain at balance reaches 76.8 dB at ff, 125 C, 3.0 V, but at
@@ -315,9 +316,10 @@ current holds it at 66.9 dB, and no allowed length raises it.
 
 ### Runs
 
-- Committed: `make proof` at commit 0b7c7e2.
-- Long cascodes: `tclsh gomtra/proof_set.tcl tests/cases/ota_long_cascode.tcl build/proof/long_cascode` at the same commit.
-- Heavy load and slow settling: `make proof-sets` at the same commit.
+- Committed and long cascodes: `make proof` in the clean-clone CI run of
+  this landing.
+- Heavy load and slow settling: `make proof-sets` on the tree of this
+  landing (2026-12-21).
 
 ## Limits
 

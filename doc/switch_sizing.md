@@ -147,7 +147,7 @@ corner's models and temperature, the switch's fingers, the gates at the
 rails and the node at its voltage, and reads the resistance from an
 operating point with 25 mV across the switch. It fails beyond 20 % and on a
 deck that prints no result. The run on the committed outputs (`make proof`
-at commit 0b7c7e2) gave:
+in the clean-clone CI run of this landing) gave:
 
 | Switch | At | Node (V) | Predicted (ohm) | ngspice (ohm) | Error |
 |---|---|---|---|---|---|

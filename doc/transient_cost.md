@@ -123,7 +123,8 @@ a 2 ns ceiling brings this to about 250 s, and the budget is 150 s (71 ms per
 cycle). The comparator, the clock generator and the extracted parasitics
 will all add to it, and the extracted OTA alone has 284 fingers where the
 schematic has 10 devices (202 before the OTA was sized for the integrator's
-real step; `signoff extract` at commit 0b7c7e2), so the device count of the
+real step; `signoff extract signoff/sdm.toml ota` on this landing's
+layout), so the device count of the
 switch network, its
 drivers and the OTA's layout has to come down before the modulator issue
 measures the FFT run.

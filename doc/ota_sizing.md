@@ -153,7 +153,7 @@ The grid is the specification's seven corners at -40, 27 and 125 C and at
 3.0 and 5.5 V (`gomtra/grid.tcl`), and the test grid-equals-limits in
 `tests/sizer.test` holds it equal to `signoff/sdm.limits.toml`. Each corner
 brings its capacitor corner, and the MIM capacitance is computed from the
-kit's own parameter file for that corner. The sizing took 155.7 s in
+kit's own parameter file for that corner. The sizing took 160.8 s in
 `make check-generated` of the clean-clone CI run of this landing, against
 70 s before the settling model stepped the network in time.
 

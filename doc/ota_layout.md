@@ -56,15 +56,15 @@ bars.
 Two patches on the generator check that sign-off sees a broken layout. Each
 is applied to a copy by the faults check of `signoff run signoff/sdm.toml`.
 
-| Fault | Patch | Must fail | Seen in the faults check of `signoff run signoff/sdm.toml` |
+| Fault | Patch | Must fail | Seen in the faults check of `signoff run signoff/sdm.toml` (CI run of this landing) |
 |---|---|---|---|
-| cascode_short | metal2 from the outn drain track to the ndn source track, shorting M3 | ota_gain | 46.98 dB at ff, 125 C, 3.0 V |
+| cascode_short | metal2 from the outn drain track to the ndn source track, shorting M3 | ota_gain | 42.94 dB at ff, 125 C, 3.0 V |
 | spacing_cut | the ndn metal2 track runs on to 0.12 um from the ndp track | drc | KLayout m2.2 and Magic met2.2 |
 
 ## Wiring by size
 
 These figures were taken for the sizer's wiring model at commit 282eae2. For
-each size set, cells/ota_sizes.tcl was edited by hand, and `make netlists
+each size set, its sizes were written into cells/ota_sizes.tcl, and `make netlists
 layouts`, `signoff run signoff/sdm.toml --only drc,lvs,pex` (DRC and LVS
 passed for every set) and `signoff extract signoff/sdm.toml ota` were run.
 Each figure sums the wiring capacitors (the Cw lines) of

@@ -378,7 +378,8 @@ The sizer's half of its findings is entered here; the integrator's half
      - Tests half-stack-nmos and half-stack-pmos in
        ``tests/ota_model.test``: the half stacks of the committed sizes at
        ss, 125 C, 5.5 V with the output at the swing's edge, against a DC
-       sweep, within 5 % (NMOS +1.1 %, 3.7 times too low without gsub).
+       sweep, within 5 % (NMOS +1.1 %, 3.7 times too low without gsub,
+       printed by a one-off run of the test's procedures).
    * - R4-2
      - The settling prediction added the switch's RC to the time as a
        delay, +8.8 % to -8.4 % off between 1 ohm and 2 kohm.

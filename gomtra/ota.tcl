@@ -186,6 +186,20 @@ proc gomtra::ota::signals {op w} {
     return $values
 }
 
+# Every capacitance on the NMOS cascode-source node: the pair's drain
+# (overlap, junction and intrinsic), the cascode's source (its
+# self-capacitance holds gate-source and source-bulk) and the wiring
+proc gomtra::ota::cascode_node {pair ncas wires} {
+    expr {[dict get $pair cgd] + [dict get $pair cdb] + [dict get $ncas css] \
+        + [dict get $wires cascode_source] + [dict get $wires pair_gate_drain]}
+}
+
+# The step bench's drive per side for one volt of differential output step,
+# from the nominal capacitors: Ci / (2 (Cs + Cd))
+proc gomtra::ota::drive_ratio {capacitors} {
+    expr {[dict get $capacitors ci] / (2.0 * ([dict get $capacitors cs] + [dict get $capacitors cd]))}
+}
+
 # Unity-gain frequency (rad/s) and phase margin (degrees) of a gm into a
 # capacitive load, past the cascode-source pole and two right-half-plane
 # zeros: the pair's drain-gate coupling takes current from the drain as the
@@ -345,14 +359,10 @@ proc gomtra::ota::evaluate {design point} {
     set sampled [expr {$cs + $cd}]
     set load_ac [expr {$ci * $sampled / ($ci + $sampled) + $cl + $devices_out}]
 
-    # Every capacitance on the cascode-source node: the pair's drain
-    # (overlap, junction and intrinsic), the cascode's source (its
-    # self-capacitance holds gate-source and source-bulk) and the wiring.
-    # The drain's coupling to the pair's gate also feeds the input forward,
-    # a right-half-plane zero at gm / cdg, and the cascode's drain-source
-    # coupling its source node, another at (gm + gmb) / cds.
-    set node [expr {[dict get $device(pair) cgd] + [dict get $device(pair) cdb] \
-        + [dict get $device(ncas) css] + [dict get $wires cascode_source] + [dict get $wires pair_gate_drain]}]
+    # The cascode-source pole, and two right-half-plane zeros: the drain's
+    # coupling to the pair's gate feeds the input forward at gm / cdg, and
+    # the cascode's drain-source coupling its source node at (gm + gmb) / cds
+    set node [cascode_node $device(pair) $device(ncas) $wires]
     set coupling [expr {[dict get $device(pair) cdg] + [dict get $wires pair_gate_drain]}]
     set cascode_gm [expr {[dict get $device(ncas) gm] + [dict get $device(ncas) gmb]}]
     set pole_n [expr {$cascode_gm / $node}]
@@ -365,8 +375,7 @@ proc gomtra::ota::evaluate {design point} {
     # step bench's network and driven as it drives them, at the design
     # current and at the bias generator's floor
     set settle [dict get $design settle]
-    set nominal [dict get $design nominal_caps]
-    set drive_ratio [expr {[dict get $nominal ci] / (2.0 * ([dict get $nominal cs] + [dict get $nominal cd]))}]
+    set drive_ratio [drive_ratio [dict get $design nominal_caps]]
     set resistance_switch [dict get $settle switch_ohm]
     set branches [list $resistance_switch $cs $resistance_switch $cd]
     set output_load [expr {$cl + $devices_out}]
@@ -385,8 +394,7 @@ proc gomtra::ota::evaluate {design point} {
         set vgs [gate $n $l_ncas [expr {$tail_current / 2.0 / $w_ncas}] \
             [expr {$vcmo - $pair_drain}] $pair_drain $vgs_ncas]
         set ncas_now [signals [bias $n $l_ncas $vgs [expr {$vcmo - $pair_drain}] $pair_drain] $w_ncas]
-        set node_now [expr {[dict get $pair_now cgd] + [dict get $pair_now cdb] + [dict get $ncas_now css] \
-            + [dict get $wires cascode_source] + [dict get $wires pair_gate_drain]}]
+        set node_now [cascode_node $pair_now $ncas_now $wires]
         set follower [expr {[dict get $ncas_now gm] + [dict get $ncas_now gmb]}]
 
         # The pair's gate sees its drain swing against it, by the ratio of

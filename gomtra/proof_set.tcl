@@ -25,6 +25,9 @@ namespace eval proof_set {
     # the project's own
     variable generated {../cells/ota.spice ota_bias.inc}
 }
+lappend auto_path $proof_set::root
+package require gomtra
+source [file join $proof_set::root tables common.tcl]
 
 proc proof_set::fail {message} {
     return -code error -errorcode {PROOF_SET} $message
@@ -41,43 +44,18 @@ proc proof_set::shown {path} {
     return $path
 }
 
-proc proof_set::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc proof_set::write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # The set
 
-# The set's known misses, read in a safe interpreter as the sizer reads it
+# The set's known misses, read as the sizer reads its input
 proc proof_set::read_set {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "[shown $path]: no such requirement set"
+    if {[catch {gomtra::sizer::read_script $path "requirement set" {block known_misses}} values]} {
+        fail [string map [list $path [shown $path]] $values]
     }
-    set reader [interp create -safe]
-    set status [catch {
-        $reader eval [read_text $path]
-        foreach name {block known_misses} {
-            if {![$reader eval [list info exists $name]]} {
-                error "the set has no $name"
-            }
-        }
-        set block [$reader eval {set block}]
-        set known [$reader eval {set known_misses}]
-        dict size $known
-    } message]
-    interp delete $reader
-    if {$status} {
-        fail "[shown $path]: [lindex [split $message \n] 0]"
+    dict with values {}
+    if {[catch {dict size $known_misses}]} {
+        fail "[shown $path]: known_misses must be pairs of a requirement and its reason"
     }
+    set known $known_misses
     if {$block ne "ota"} {
         fail "[shown $path]: block is '$block', and the proof sets are the OTA's"
     }

@@ -173,6 +173,7 @@ proc gomtra::sizer::evaluate {design point} {
         [dict get $figures pair_margin], [dict get $figures load_margin])}]
     dict set figures cascode_margin [expr {min([dict get $figures ncas_swing_margin], \
         [dict get $figures pcas_swing_margin])}]
+    dict set figures least_gain_db [expr {min([dict get $figures gain_db], [dict get $figures gain_swing_db])}]
     set evaluated($key) $figures
     return $figures
 }
@@ -463,11 +464,6 @@ proc gomtra::sizer::phase_goal {input} {
     expr {[dict get $input phase_margin min_deg] + [dict get $input phase_margin margin_deg]}
 }
 
-# the lower of the gain at balance and at the swing, in dB
-proc gomtra::sizer::least_gain {figures} {
-    expr {min([dict get $figures gain_db], [dict get $figures gain_swing_db])}
-}
-
 proc gomtra::sizer::shorter {input role length} {
     set allowed [lsort -real -decreasing [dict get $input lengths $role]]
     set index [lsearch -exact -real $allowed $length]
@@ -620,8 +616,7 @@ proc gomtra::sizer::choose {design input state active} {
     # may not take the phase margin under its goal, or lower it further
     # where it is already short. Then the larger gain wins.
     set results [evaluate_all [realize $design $input $state] $active]
-    set lowest [lowest_gain_point $results]
-    set gain [least_gain [dict get $results $lowest]]
+    lassign [worst $results least_gain_db] lowest gain
     lassign [worst $results pm_deg] flattest
     if {$gain < [gain_goal $input]} {
         set best {}
@@ -634,7 +629,7 @@ proc gomtra::sizer::choose {design input state active} {
             dict set trial lengths $role $length
             set trial [fit_budget $design $input $trial $active]
             set trial_results [evaluate_all [realize $design $input $trial] $active]
-            set value [least_gain [dict get $trial_results [lowest_gain_point $trial_results]]]
+            set value [lindex [worst $trial_results least_gain_db] 1]
             set phase [lindex [worst $trial_results pm_deg] 1]
             if {$value <= $gain + 0.01
                     || ($phase < [phase_goal $input] && $phase < [dict get $results $flattest pm_deg])} {
@@ -649,7 +644,7 @@ proc gomtra::sizer::choose {design input state active} {
         }
         lassign $best role value state
         bind length_$role "$role lengthened to [dict get $state lengths $role] um, from gain" \
-            $lowest gain_db
+            $lowest least_gain_db
         return [list $state 1]
     }
 
@@ -662,7 +657,7 @@ proc gomtra::sizer::choose {design input state active} {
         dict set trial lengths ncas $length
         set trial [fit_budget $design $input $trial $active]
         set trial_results [evaluate_all [realize $design $input $trial] $active]
-        set trial_gain [least_gain [dict get $trial_results [lowest_gain_point $trial_results]]]
+        set trial_gain [lindex [worst $trial_results least_gain_db] 1]
         if {$trial_gain >= [gain_goal $input]
                 && [lindex [worst $trial_results pm_deg] 1] > $phase} {
             bind shorten_ncas "ncas shortened to $length um, from pm_deg" $flattest pm_deg
@@ -670,19 +665,6 @@ proc gomtra::sizer::choose {design input state active} {
         }
     }
     list $state 0
-}
-
-# the point where the lower of the two gains is least
-proc gomtra::sizer::lowest_gain_point {results} {
-    set best {}
-    dict for {name figures} $results {
-        set value [least_gain $figures]
-        if {$best eq "" || $value < $best} {
-            set best $value
-            set where $name
-        }
-    }
-    return $where
 }
 
 # The whole sizing; returns {design results misses}. The choices are made
@@ -803,10 +785,9 @@ proc gomtra::sizer::sizes_text {design input generator} {
     lappend lines "set loads \{[dict get $design loads]\}"
     # the step bench's largest step: the differential output step as a
     # share of VDD, the drive per side for one volt of it, the mirror's floor
-    set nominal [dict get $input capacitors]
-    set ratio [expr {[dict get $nominal ci] / (2.0 * ([dict get $nominal cs] + [dict get $nominal cd]))}]
     lappend lines [format "set bench \{step_vdd %s drive_ratio %s ibias_floor %s\}" \
-        [dict get $input settle step_vdd] [format %.6g $ratio] [dict get $input settle tail_floor]]
+        [dict get $input settle step_vdd] [format %.6g [gomtra::ota::drive_ratio [dict get $input capacitors]]] \
+        [dict get $input settle tail_floor]]
     return "[join $lines \n]\n"
 }
 

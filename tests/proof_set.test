@@ -130,7 +130,12 @@ test proof_set-other-block {a set for another block fails} -body {
 test proof_set-no-known-misses {a set without known_misses fails} -body {
     set path [variant [fresh no-known-misses] "set known_misses {}" ""]
     refusal {proof_set::read_set $path}
-} -result {PROOF_SET {DIR/no-known-misses/set.tcl: the set has no known_misses}}
+} -result {PROOF_SET {DIR/no-known-misses/set.tcl: the requirement set sets no 'known_misses'}}
+
+test proof_set-odd-known-misses {known misses that are not pairs fail} -body {
+    set path [variant [fresh odd-known-misses] "set known_misses {}" "set known_misses {gain}"]
+    refusal {proof_set::read_set $path}
+} -result {PROOF_SET {DIR/odd-known-misses/set.tcl: known_misses must be pairs of a requirement and its reason}}
 
 test proof_set-garbled-set {a set that runs a command the reader refuses fails} -body {
     set path [variant [fresh garbled-set] "set ibias 25e-6" "set ibias \[exec date\]"]

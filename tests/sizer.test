@@ -164,6 +164,16 @@ test error-garbled-requirement {a margin that is not a number} -body {
     list $status $stderr
 } -match glob -result "2 {gomtra: */garbled_margin.tcl: margins pair must be a number not below zero, not 'O.2'}"
 
+test error-garbled-wiring {an output wiring with one part of two} -body {
+    lassign [sizer [input garbled_wiring sizer_garbled_wiring.tcl] -points [list $slowest]] status stdout stderr
+    list $status $stderr
+} -match glob -result "2 {gomtra: */garbled_wiring.tcl: wiring output must be a fixed part and a part per unit}"
+
+test error-garbled-phase {a phase margin that is not a number} -body {
+    lassign [sizer [input garbled_phase sizer_garbled_phase.tcl] -points [list $slowest]] status stdout stderr
+    list $status $stderr
+} -match glob -result "2 {gomtra: */garbled_phase.tcl: phase_margin min_deg must be a number not below zero, not '6O'}"
+
 test error-no-input {a sizing input that does not exist} -body {
     lassign [sizer [file join $work nowhere.tcl]] status stdout stderr
     list $status $stderr

@@ -92,8 +92,9 @@ about a third of the gate capacitance, where the gate's charge hardly
 follows the drain: CDG_W (the drain's view) reads several times CGD_W (the
 gate's). For the input pair that feeds the input forward to the cascode's
 source, a right-half-plane zero. CDS_W, the drain's charge as the source
-moves, does the same for the cascode, and with 2 um cascodes it cost 12
-degrees of phase margin (design review R4-3).
+moves, does the same for the cascode, and with 2 um cascodes it cost 12.3
+degrees of phase margin at tt, -40 C, 3.0 V (a one-off ota_ac run on the
+long-cascode set's first sizing; design review R4-3).
 
 ## How they are built
 

@@ -74,7 +74,9 @@ R4-10):
 At 5.5 V and 125 C, with the output at the high edge of the swing, the NMOS
 half stack of the committed sizes reads 1.57e-7 S in this model against
 1.555e-7 S in a DC sweep (+1.1 %), and 4.15e-8 S without gsub, 3.7 times too
-low (test half-stack-nmos in `tests/ota_model.test`). At the swing the
+low. These figures were printed by a one-off run of the procedures of test
+half-stack-nmos in `tests/ota_model.test` at ss_cold_low, 125 C, 5.5 V; the
+test itself holds the model within 5 % in CI. At the swing the
 common-mode loop holds the two outputs' sum, so the differential gain takes
 twice the two sides' resistances in parallel, not their mean.
 
@@ -86,9 +88,15 @@ wiring there. Two couplings feed forward and add right-half-plane zeros:
 the pair's drain charge follows its gate (CDG_W, about a third of its gate
 capacitance in saturation, at gm1 / CDG), and the cascode's drain charge
 follows its source (CDS_W, at (gm3 + gmb3) / CDS). The first model took the
-pole alone and read 8 to 12 degrees high; the pair's zero was most of the
-difference, and with 2 um cascodes the cascode's zero was 12 degrees more
-(design review R4-3).
+pole alone and read 8 to 12 degrees high (`make proof` of the first sizer's
+landing, `doc/ota_sizing.md` of that landing). In a copy of the ota_ac deck
+on the first sizer's sizes at tt, 27 C, 3.0 V, with the devices' operating
+points printed (not committed), the pair's zero gave 10.4 of the 17.0
+degrees past 90. With
+2 um cascodes (the long-cascode set's first sizing, ota_ac at tt, -40 C,
+3.0 V) the cascode's zero gave 12.3 degrees more, and the three terms
+together predicted 30.6 degrees against 31.0 in ngspice (design review
+R4-3).
 
 **Settling.** `gomtra/settle.tcl` steps one side of the step bench in time:
 each of Cs and Cd through its switch resistance from the drive, the pair's
@@ -104,14 +112,17 @@ and Cd instead of adding a delay (design review R4-2).
 While the pair slews, the tail node follows the summing node up through
 the on device. The tail's drain-gate capacitance then kicks the mirror's
 gate up, and the tail carries more current until the mirror diode pulls the
-gate back: in the bench at ff, -40 C, 5.5 V the tail current rose from 193
-to 398 uA for half a nanosecond and stayed above 220 uA for 5 ns. The model
+gate back. In a copy of the step bench's deck at ff_hot_low, -40 C, 5.5 V,
+on sizes with a 35-unit tail, with ammeters added in series with the tail
+and the cascodes (not committed), the tail current rose from 193 to 398 uA
+for half a nanosecond and stayed above 220 uA for 5 ns. The model
 carries the mirror gate as a state for this, and while slewing it leaves
 out the pair's intrinsic gate-source capacitance and the intrinsic part of
 its drain-gate coupling, because the on device's source follows its gate
 and the off device has no channel. Without the kick the model read up to
-11 % slow at cold, fast corners; with it the committed sizes read -6.7 % to
--0.9 % against the bench.
+11 % slow at cold, fast corners (the proof on those 35-unit sizes, `make
+proof` in a working copy); with it the committed sizes read -6.7 % to
+-3.1 % against the bench (`make proof` in the CI run of this landing).
 
 The choices are made in this order, and repeated until none moves:
 
@@ -130,8 +141,10 @@ The choices are made in this order, and repeated until none moves:
    device whose next allowed length raises the least gain over the points
    most is lengthened. A length that does not raise it is not taken; at
    5.5 V a longer cascode can lower the gain, because its substrate current
-   grows, and a 2 um PMOS cascode drops the gain at the swing to 44 dB at
-   ss, 125 C. No length may take the phase margin under its goal.
+   grows: with the PMOS cascodes at 2 um the long-cascode set's sizes
+   predict 44.8 dB at the swing at ss, 125 C, 5.5 V (one-off `gomtra.tcl
+   predict` runs on edited sizes). No length may take the phase margin
+   under its goal.
 4. Phase margin: where it is short, a shorter NMOS cascode, if the gain
    stays above its goal.
 

@@ -391,7 +391,7 @@ The sizer's half of its findings is entered here; the integrator's half
        settle-switch-dominates in ``tests/settle.test`` against the one-
        and two-pole step responses. The proof's settling of the real step
        within 10 % on all four requirement sets, the heavy load among them
-       (-7.69 %).
+       (-7.69 % at ss, 125 C, 5.5 V, ``make proof-sets``).
    * - R4-3
      - Phase margin predicted 81.9 degrees against 71.1 in ngspice, and
        65.9 against 42.7 with 2 um cascodes; no row read phase margin.
@@ -404,8 +404,9 @@ The sizer's half of its findings is entered here; the integrator's half
        sizer holds in its pair and length choices, and the row ota_pm
        holds it after extraction.
      - Row ota_pm over the grid on the extracted OTA (70.55 degrees at fs,
-       -40 C, 3.0 V). The proof's phase margin within 1.09 degrees on all
-       four sets. Tests phase-just-past, phase-just-inside and the worst
+       -40 C, 3.0 V, ``signoff run`` in the CI run of this landing). The
+       proof's phase margin within 1.09 degrees on all four sets (``make
+       proof`` and ``make proof-sets``). Tests phase-just-past, phase-just-inside and the worst
        pick in both orders in ``tests/ota_model.test``; capacitance-ac and
        built-cdg in ``tests/tables.test`` for the new columns.
    * - R4-4
@@ -420,6 +421,7 @@ The sizer's half of its findings is entered here; the integrator's half
        The tail grows from 131 to 200 uA. The halved-tail fault now aims
        at this row.
      - Row ota_settle_real over the grid on the extracted OTA (25.56 ns at
-       ss, 125 C, 5.5 V); the fault tail_halved fails it with 44.13 ns.
+       ss, 125 C, 5.5 V); the fault tail_halved fails it with 44.13 ns
+       (``signoff run`` in the CI run of this landing).
        The integrator's own rows take the real step with the integrator's
        repair.

@@ -909,6 +909,7 @@ proc cmfb_loop::main {} {
     puts "cm_step_tau_ns = [format %.3f [expr {$tau * 1e9}]]"
     puts "cm_tau_ratio = [format %.3f [expr {$tau * 2 * acos(-1) * $ugf}]]"
     puts "cm_offset_mv = [format %.2f $offset]"
+    puts "cm_offset_share = [format %.5f [expr {$offset / 1e3 / $vdd}]]"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -1,33 +1,51 @@
-Integrator settling of a 1 V differential step in its integrating phase
+Integrator settling of its largest step and of the DAC reversing it, at both ends of the input common mode
 .include ota_bias.inc
 .include ../cells/ota.spice
 .include ../cells/cmfb.spice
 .include ../cells/integrator.spice
 .include int_phases.inc
 
-* Pre-roll cycles with no differential input and no DAC. In the step cycle
-* the input is 5 - VDD differential and seln is high in its phase 2, so
-* that the output moves by 0.2 (vin + VDD) = +1 V. Settling counts from
-* the start of phase 2, so it includes the DAC window's 4 ns lag.
-* The pre-roll input stands at vcmo rather than VDD/2: with Cd floating,
-* Cs then moves no common-mode charge, and the summing nodes stay near vcmi
-* as they do in a running loop, where the DAC's charge cancels Cs's.
-.param preroll=3
-.param vstep={5 - vdd}
-.param tin={(preroll - 1) * period + half + 10n}
-Vinp vinp 0 pwl(0 {vcmo_ref} {tin} {vcmo_ref} {tin + 1n} {(vdd + vstep) / 2})
-Vinn vinn 0 pwl(0 {vcmo_ref} {tin} {vcmo_ref} {tin + 1n} {(vdd - vstep) / 2})
-Vselp selp 0 0
-Vseln seln 0 pulse(0 {vdd} {preroll * period + half + lead + dac_lag} {edge} {edge} {main_width - dac_lag} 1)
+* Four pre-roll cycles at no differential input with the DAC alternating,
+* as the loop idles, leave the output at balance. Then the input steps to
+* +0.707 VDD differential: in cycle 4 seln adds the DAC's step to the
+* input's (0.341 VDD with Cs/Ci = 0.2, the top of the loop's range), and in
+* cycle 5 selp reverses it while the input pushes on. The run ends with
+* the phase 1 after the reversal, where the outputs hold.
+.param cm_end=-0.3
+.param vin_cm={vdd / 2 + cm_end}
+.param tin={3 * period + half + 10n}
+Vinp vinp 0 pwl(0 {vin_cm} {tin} {vin_cm} {tin + 1n} {vin_cm + 0.3535 * vdd})
+Vinn vinn 0 pwl(0 {vin_cm} {tin} {vin_cm} {tin + 1n} {vin_cm - 0.3535 * vdd})
+Vseln seln 0 pulse(0 {vdd} {half + lead + dac_lag} {edge} {edge} {main_width - dac_lag} {2 * period})
+Vselp selp 0 pulse(0 {vdd} {period + half + lead + dac_lag} {edge} {edge} {main_width - dac_lag} {2 * period})
 
-* The run ends just before ph2e falls, so its last sample is the value
-* that the phase leaves on the outputs.
-.csparam tstep={preroll * period + half}
-.csparam tstop={preroll * period + half + edge + early_width}
+* the rest of the output-load budget of design/ota.tcl beside the CMFB's
+* Cc and Cr: the comparator's input and the wiring, 100 fF per side
+Cloadp outp 0 100f
+Cloadn outn 0 100f
+
+.csparam wadd={4 * period + half}
+.csparam wrev={5 * period + half}
+.csparam wlen={edge + early_width}
+.csparam wdac={lead + dac_lag}
+.csparam wone={half}
+.csparam wkick=1n
+.csparam tstop={6 * period + edge + early_width}
+
+* the swing that ota_swing and ota_op hold the OTA to
+.csparam swing=0.3414
 .option reltol=1e-5
 .control
 let tres = 50p
-tran $&tres $&tstop 0 $&tres
+alterparam ibias_share=0.9
+alterparam replica_share=0.9
+set steps_runs = ( )
+foreach end -0.3 0.3
+  alterparam cm_end=$end
+  reset
+  tran $&tres $&tstop 0 $&tres
+  set steps_runs = ( $steps_runs $curplot )
+end
 .endc
-.include settle.inc
+.include int_steps.inc
 .end

@@ -1,4 +1,4 @@
-Integrator summing-node and bottom-plate excursions at the largest input
+Integrator summing-node and bottom-plate excursions at the largest input, at both ends of the input common mode
 .include ota_bias.inc
 .include ../cells/ota.spice
 .include ../cells/cmfb.spice
@@ -6,10 +6,11 @@ Integrator summing-node and bottom-plate excursions at the largest input
 .include int_phases.inc
 .include int_loop.inc
 
-* DC input at -3 dBFS, 0.707 VDD differential, of either sign
-.param side=1
-Vinp vinp 0 {(vdd + side * 0.707 * vdd) / 2}
-Vinn vinn 0 {(vdd - side * 0.707 * vdd) / 2}
+* DC input at -3 dBFS, 0.707 VDD differential, of either sign, at either
+* end of the input common-mode range
+.param side=1 cm_end=-0.3
+Vinp vinp 0 {vdd / 2 + cm_end + side * 0.3535 * vdd}
+Vinn vinn 0 {vdd / 2 + cm_end - side * 0.3535 * vdd}
 
 * The kicks of the first cycles after the start-up are milder than later
 * ones. Eight cycles hold at least one whole pattern of the 85 % ones
@@ -22,10 +23,13 @@ Vinn vinn 0 {(vdd - side * 0.707 * vdd) / 2}
 let tres = 0.5n
 set vsum_runs = ( )
 foreach side 1 -1
-  alterparam side=$side
-  reset
-  tran 0.1n $&tstop 0 $&tres
-  set vsum_runs = ( $vsum_runs $curplot )
+  foreach end -0.3 0.3
+    alterparam side=$side
+    alterparam cm_end=$end
+    reset
+    tran 0.1n $&tstop 0 $&tres
+    set vsum_runs = ( $vsum_runs $curplot )
+  end
 end
 .endc
 .include vsum.inc

@@ -4,11 +4,14 @@
 #   signoff sim signoff/integrator.toml BENCH... --schematic --at temp=-40,27,125 --at vdd=3.0,5.5
 #   tclsh benches/schematic_rows.tcl signoff/integrator.toml build/signoff/integrator.sim.BENCHES/spec/values.csv
 #
-#   tclsh benches/schematic_rows.tcl [--points FILE | --limits FILE] ROWS.toml VALUES.csv
+#   tclsh benches/schematic_rows.tcl [--points FILE | --limits FILE] [--pending FILE] ROWS.toml VALUES.csv
 #
 # Every [[spec]] row of ROWS.toml that is not included from another file
 # must have a number at every grid point and meet its min and max there.
-# Any failure exits 1.
+# A row that the pending file lists as NAME:spec:ROW (NAME the rows file's
+# own name) may miss its limits and is printed as a listed miss; it must
+# still have its numbers, and a listed row that is met fails, as signoff
+# fails a pending row under which nothing fails. Any failure exits 1.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] gomtra proof.tcl]
 
@@ -112,12 +115,34 @@ proc rows::values {path} {
     return $values
 }
 
-# each row's worst point and its failures
-proc rows::judge {rows values points} {
+# the rows a pending file lists for the rows file named name
+proc rows::pending {path name} {
+    set listed {}
+    set number 0
+    foreach line [split [read_file $path pending] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* [string trim $line]]} {
+            continue
+        }
+        set key [lindex [split [string trim $line]] 0]
+        if {[regexp "^[string map {. \\.} $name]:spec:(\\S+)\$" $key -> row]} {
+            if {![regexp {^[A-Za-z0-9_]+$} $row]} {
+                fail "$path:$number: can't read the row in '$key'"
+            }
+            lappend listed $row
+        }
+    }
+    return $listed
+}
+
+# each row's worst point and its failures; misses of listed rows are notes
+proc rows::judge {rows values points {listed {}}} {
     set lines {}
     set failures {}
+    set notes {}
     foreach row $rows {
         set name [dict get $row name]
+        set missed 0
         set worst {}
         foreach point $points {
             if {![dict exists $values $name $point]} {
@@ -133,7 +158,12 @@ proc rows::judge {rows values points} {
                 set short [expr {max($short, $value - [dict get $row max])}]
             }
             if {$short > 0} {
-                lappend failures "$name is $value at $point, past its limit"
+                set missed 1
+                if {$name in $listed} {
+                    lappend notes "$name is $value at $point, past its limit (listed in pending)"
+                } else {
+                    lappend failures "$name is $value at $point, past its limit"
+                }
             }
             set margin [expr {[dict exists $row min] ? $value - [dict get $row min] : Inf}]
             if {[dict exists $row max]} {
@@ -153,22 +183,25 @@ proc rows::judge {rows values points} {
             }
             lappend lines [format "%-16s worst %-10s at %-36s (%s)" $name $value $point [join $limits ", "]]
         }
+        if {$name in $listed && !$missed && $worst ne {}} {
+            lappend failures "$name is listed in pending but met at every point: remove its pending row"
+        }
     }
-    list $lines $failures
+    list $lines $failures $notes
 }
 
 proc rows::main {arguments} {
     set options {}
     while {[string match --* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
-        if {$option ni {--points --limits}} {
-            puts "usage: tclsh benches/schematic_rows.tcl \[--points FILE | --limits FILE\] ROWS.toml VALUES.csv"
+        if {$option ni {--points --limits --pending}} {
+            puts "usage: tclsh benches/schematic_rows.tcl \[--points FILE | --limits FILE\] \[--pending FILE\] ROWS.toml VALUES.csv"
             return 2
         }
         dict set options $option $value
     }
     if {[llength $arguments] != 2} {
-        puts "usage: tclsh benches/schematic_rows.tcl \[--points FILE | --limits FILE\] ROWS.toml VALUES.csv"
+        puts "usage: tclsh benches/schematic_rows.tcl \[--points FILE | --limits FILE\] \[--pending FILE\] ROWS.toml VALUES.csv"
         return 2
     }
     lassign $arguments rows_path values_path
@@ -182,13 +215,20 @@ proc rows::main {arguments} {
         }
         set rows [rows $rows_path]
         set values [values $values_path]
+        set listed {}
+        if {[dict exists $options --pending]} {
+            set listed [pending [dict get $options --pending] [file rootname [file tail $rows_path]]]
+        }
     } message]} {
         puts "FAIL: $message"
         puts "rows: failed, the input can't be read"
         return 1
     }
-    lassign [judge $rows $values $points] lines failures
+    lassign [judge $rows $values $points $listed] lines failures notes
     puts [join $lines \n]
+    foreach note $notes {
+        puts "listed miss: $note"
+    }
     foreach failure $failures {
         puts "FAIL: $failure"
     }
@@ -196,7 +236,12 @@ proc rows::main {arguments} {
         puts "rows: failed, [llength $failures] failures at [llength $points] points"
         return 1
     }
-    puts "rows: [llength $rows] rows met on the schematic at [llength $points] points"
+    set missed [llength [lsort -unique [lmap note $notes {lindex $note 0}]]]
+    if {$missed} {
+        puts "rows: [expr {[llength $rows] - $missed}] rows met and $missed listed in pending, on the schematic at [llength $points] points"
+    } else {
+        puts "rows: [llength $rows] rows met on the schematic at [llength $points] points"
+    }
     return 0
 }
 

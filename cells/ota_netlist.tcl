@@ -122,6 +122,8 @@ proc bench_bias {sizes targets loads bench input} {
         [format ".csparam ibias_floor=%g" [dict get $bench ibias_floor]] \
         [format ".csparam step_amp={%g * vdd * %g}" [dict get $bench step_vdd] [dict get $bench drive_ratio]] \
         [format "Ibias vdd ibias {ibias_share * %g}" $ibias] \
+        "* the replicas' currents, which the integrator's step bench lowers with it" \
+        ".param replica_share=1" \
         "" \
         {*}[replica $sizes $unit pair RPAIR vcmi rtail "vdd vcmi" \
             "Vrtail rtail 0 $vtail" "input common mode: tail node at vtail"] \
@@ -145,7 +147,7 @@ proc replica {sizes unit role name node source feed hold comment} {
         lappend lines $hold
     }
     lappend lines \
-        [format "I%s %s %g" [string tolower $name] $feed $current] \
+        [format "I%s %s {replica_share * %g}" [string tolower $name] $feed $current] \
         [device $sizes $name $role $node $node $source 1] ""
     return $lines
 }

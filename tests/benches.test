@@ -222,4 +222,80 @@ test vsum-no-runs {a deck that lists no runs gives errors and no figure} -body {
     no_figure vsum_no_runs {vsum_min vsum_room}
 } -result {0 0 1}
 
+# the integrator's steps: tau 2 ns from 100.5 ns and 3 ns back from 200.5 ns,
+# band 1 mV, 0.5 V per side at the top against 0.5121 V
+proc steps {case} {
+    lassign [run_deck [file join $::cases steps_$case.sp]] figures errors
+    if {[llength $errors]} {
+        return -code error "ngspice: [lindex $errors 0]"
+    }
+    return $figures
+}
+
+test steps-known {each step settles as its exponential, the room is 12.1 mV} -body {
+    set figures [steps known]
+    list [near [dict get $figures settle_add_ns_low] 14.32 0.15] \
+        [near [dict get $figures settle_rev_ns_low] 16.39 0.15] \
+        [near [dict get $figures settle_ns] 16.39 0.15] \
+        [near [dict get $figures swing_room] 0.0121 1e-4]
+} -result {1 1 1 1}
+
+test steps-high-slower {the slower second run sets the figure} -body {
+    near [dict get [steps high_slower] settle_ns] 21.22 0.15
+} -result 1
+
+test steps-low-slower {the slower first run sets the figure} -body {
+    near [dict get [steps low_slower] settle_ns] 21.22 0.15
+} -result 1
+
+test steps-room-just-past {12.2 mV of common mode leaves -0.1 mV} -body {
+    expr {[dict get [steps room_just_past] swing_room] < 0}
+} -result 1
+
+test steps-room-just-inside {12.0 mV of common mode leaves 0.1 mV} -body {
+    expr {[dict get [steps room_just_inside] swing_room] > 0}
+} -result 1
+
+test steps-room-low-worse {a common mode in the first run sets the room} -body {
+    near [dict get [steps room_low_worse] swing_room] -0.0379 1e-4
+} -result 1
+
+test steps-room-high-worse {a common mode in the second run sets the room} -body {
+    near [dict get [steps room_high_worse] swing_room] -0.0379 1e-4
+} -result 1
+
+test steps-kick-left-out {a bump in the first ns of phase 2 counts only in room_all} -body {
+    set figures [steps bump_kick]
+    list [near [dict get $figures swing_room] 0.0121 1e-4] [expr {[dict get $figures swing_room_all_low] < -0.2}]
+} -result {1 1}
+
+test steps-dac-kick-left-out {a bump after the DAC edge counts only in room_all} -body {
+    set figures [steps bump_dac]
+    list [near [dict get $figures swing_room] 0.0121 1e-4] [expr {[dict get $figures swing_room_all_low] < -0.1}]
+} -result {1 1}
+
+test steps-phase-one-counts {a bump in the phase 1 after the reversal counts} -body {
+    near [dict get [steps bump_counted] swing_room] -0.1379 1e-4
+} -result 1
+
+test steps-band-inside {0.99 mV off the final value is inside the band} -body {
+    near [dict get [steps band_inside] settle_add_ns_low] 14.32 0.15
+} -result 1
+
+test steps-band-past {1.01 mV off the final value until 160 ns is outside it} -body {
+    near [dict get [steps band_past] settle_add_ns_low] 60.0 0.15
+} -result 1
+
+foreach {case reason} {
+    short {a run that ends early}
+    no_step {an adding step under 5 % of VDD}
+    no_reversal {a reversal that never moves}
+    no_output {a deck without the output nodes}
+} {
+    test steps-$case "$reason gives errors and no figure" -body {
+        lassign [run_deck [file join $::cases steps_$case.sp]] figures errors
+        list [dict exists $figures settle_ns] [dict exists $figures swing_room] [expr {[llength $errors] > 0}]
+    } -result {0 0 1}
+}
+
 cleanupTests

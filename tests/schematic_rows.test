@@ -102,4 +102,40 @@ test rows-none {a file without rows fails} -body {
     list $status [string match "*holds no \\\[\\\[spec\\\]\\\]*" $output]
 } -result {1 1}
 
+proc pending_rows {values pending} {
+    set status [catch {exec tclsh $::script --points [file join $::folder points.txt] \
+        --pending [file join $::folder $pending] \
+        [file join $::folder rows.toml] [file join $::folder $values] 2>@1} output]
+    list $status $output
+}
+
+test rows-pending-listed {a listed row past its limit is a listed miss and passes} -body {
+    lassign [pending_rows settle_over.csv pending_settle.txt] status output
+    list $status [lsearch -inline -regexp [split $output \n] {^listed miss}] [lindex [split $output \n] end]
+} -result {0 {listed miss: settle is 30.01 at ss_hot_low temp=125.0 vdd=5.5, past its limit (listed in pending)} {rows: 2 rows met and 1 listed in pending, on the schematic at 2 points}}
+
+test rows-pending-other-file {a row listed for another rows file still fails} -body {
+    lassign [pending_rows lead_under.csv pending_settle.txt] status output
+    list $status [lsearch -inline -regexp [split $output \n] {^FAIL: lead}]
+} -result {1 {FAIL: lead is -0.01 at ss_hot_low temp=125.0 vdd=5.5, past its limit}}
+
+test rows-pending-met {a listed row met at every point fails} -body {
+    lassign [pending_rows known.csv pending_lead.txt] status output
+    list $status [lsearch -inline -regexp [split $output \n] {^FAIL}]
+} -result {1 {FAIL: lead is listed in pending but met at every point: remove its pending row}}
+
+test rows-pending-missing-point {a listed row without a value at a point still fails} -body {
+    lassign [pending_rows lead_missing.csv pending_lead.txt] status output
+    list $status [lsearch -inline -regexp [split $output \n] {^FAIL: lead has}]
+} -result {1 {FAIL: lead has no value at ss_hot_low temp=125.0 vdd=5.5}}
+
+test rows-pending-garbled {a pending key with a garbled row fails} -body {
+    lassign [pending_rows known.csv pending_garbled.txt] status output
+    list $status [string match "*can't read the row*" $output]
+} -result {1 1}
+
+test rows-pending-absent {a pending file that can't be read fails} -body {
+    lindex [pending_rows known.csv no_such_pending.txt] 0
+} -result 1
+
 cleanupTests

@@ -1,0 +1,16 @@
+Steps case: a 0.5 V bump after the DAC edge is left out
+.include $ROOT/tests/cases/steps_wave.inc
+.control
+let tres = 0.1n
+alterparam bump=0.5
+alterparam bump_at=230n
+set steps_runs = ( )
+foreach r 0 1
+  alterparam run=$r
+  reset
+  tran 0.1n 330n 0 0.1n
+  set steps_runs = ( $steps_runs $curplot )
+end
+.endc
+.include $ROOT/benches/int_steps.inc
+.end

@@ -8,7 +8,8 @@ JOBS ?= $(shell nproc)
 empty :=
 space := $(empty) $(empty)
 
-GENERATED := cells/ota.spice benches/ota_bias.inc cells/integrator.spice cells/cmfb.spice
+GENERATED := cells/ota.spice benches/ota_bias.inc cells/integrator.spice cells/cmfb.spice \
+	benches/int_monitors.inc
 LAYOUTS := build/gds/ota.gds
 CORNERS := tt ss ff sf fs
 TABLE_DIR := build/tables
@@ -61,6 +62,10 @@ cells/ota.spice benches/ota_bias.inc: cells/ota_sizes.tcl cells/ota_netlist.tcl
 
 cells/integrator.spice cells/cmfb.spice: cells/integrator_sizes.tcl cells/integrator_netlist.tcl
 	tclsh cells/integrator_netlist.tcl cells/integrator_sizes.tcl cells/integrator.spice cells/cmfb.spice
+
+# int_edges' copies of the switches
+benches/int_monitors.inc: cells/integrator_sizes.tcl benches/int_monitors.tcl cells/integrator_netlist.tcl
+	tclsh benches/int_monitors.tcl cells/integrator_sizes.tcl benches/int_monitors.inc
 
 # layouts
 layouts: $(LAYOUTS)
@@ -127,6 +132,8 @@ check-generated: tables
 	tclsh cells/integrator_netlist.tcl cells/integrator_sizes.tcl build/generated/integrator.spice build/generated/cmfb.spice
 	cmp cells/integrator.spice build/generated/integrator.spice
 	cmp cells/cmfb.spice build/generated/cmfb.spice
+	tclsh benches/int_monitors.tcl cells/integrator_sizes.tcl build/generated/int_monitors.inc
+	cmp benches/int_monitors.inc build/generated/int_monitors.inc
 	tclsh tables/resistors.tcl build/generated/resistor_tc.md build/generated
 	cmp doc/resistor_tc.md build/generated/resistor_tc.md
 	tclsh tables/build.tcl sample $(TABLE_DIR) build/generated

@@ -1,65 +1,146 @@
-* Edge order at the switches' gates. An edge is its crossing of half the
-* supply: on the pins for the NMOS gates and ph1e and ph2e, and on the
-* drivers' outputs (xdut.ph1b, ...) for the PMOS gates. Needs a tran run
-* over three cycles and the vectors half (V) and start (s), the first
-* phase 1's start to look at.
+* Edge order at the switches, each on while its resistance is under
+* 20 kohm. Reads the vectors g_NAME (S) and gate_NAME (V) and the lists
+* phase1_bottom, phase1_top, phase2_bottom, phase2_top, selp_top and
+* seln_top of int_monitors.inc, and needs a tran run to 240 ns and the
+* vector start, some ns ahead of a phase 1 and after the last one ends.
 .control
 let period = 1 / 12.8meg
 
-* phase 1 from start, phase 2 half a period later, the next phase 1 after it
-meas tran on1e when v(ph1e)=$&half rise=1 from=$&start
-meas tran on1 when v(ph1)=$&half rise=1 from=$&start
-meas tran on1b when v(xdut.ph1b)=$&half fall=1 from=$&start
-meas tran off1e when v(ph1e)=$&half fall=1 from=$&start
-meas tran off1 when v(ph1)=$&half fall=1 from=$&start
-meas tran off1b when v(xdut.ph1b)=$&half rise=1 from=$&start
-let start2 = start + period / 2 - 5n
-meas tran on2e when v(ph2e)=$&half rise=1 from=$&start2
-meas tran on2 when v(ph2)=$&half rise=1 from=$&start2
-meas tran on2b when v(xdut.ph2b)=$&half fall=1 from=$&start2
-meas tran onsel when v(selp)=$&half rise=1 from=$&start2
-meas tran onselb when v(xdut.selpb)=$&half fall=1 from=$&start2
-meas tran off2e when v(ph2e)=$&half fall=1 from=$&start2
-meas tran off2 when v(ph2)=$&half fall=1 from=$&start2
-meas tran off2b when v(xdut.ph2b)=$&half rise=1 from=$&start2
-meas tran offsel when v(selp)=$&half fall=1 from=$&start2
-meas tran offselb when v(xdut.selpb)=$&half rise=1 from=$&start2
-let start3 = start + period - 5n
-meas tran next1e when v(ph1e)=$&half rise=1 from=$&start3
-meas tran next1 when v(ph1)=$&half rise=1 from=$&start3
-meas tran next1b when v(xdut.ph1b)=$&half fall=1 from=$&start3
-let start4 = start + 1.5 * period - 5n
-meas tran onseln when v(seln)=$&half rise=1 from=$&start4
-meas tran onselnb when v(xdut.selnb)=$&half fall=1 from=$&start4
-meas tran on2n when v(ph2e)=$&half rise=1 from=$&start4
-meas tran offseln when v(seln)=$&half fall=1 from=$&start4
-meas tran offselnb when v(xdut.selnb)=$&half rise=1 from=$&start4
+* Crossings are read on ln g, which is straight in time below threshold
+* on a gate ramp, so that 25 ps steps place them within a few ps. The
+* floor keeps ln away from a conductance of exactly zero.
+let on_g = ln(1 / 20k)
+let failed = 0
+let rise_lead = 1
+let fall_lead = 1
+let gap = 1
+let previous_off = -1
 
-* the early phase closes no later than the first top-plate gate of its phase
-let first1 = min(on1, on1b)
-let first2 = min(min(on2, on2b), min(onsel, onselb))
-let lead1 = first1 - on1e
-let lead2 = first2 - on2e
-let leadn = min(onseln, onselnb) - on2n
-let rise_lead_ns = min(min(lead1, lead2), leadn) * 1e9
+* phase 1, phase 2 with selp, phase 1, phase 2 with seln, then the next
+* phase 1's turn-on for the last gap
+foreach occurrence 1 2 3 4 5
+  let from = start + ($occurrence - 1) * period / 2
+  let to = from + period / 2
+  set bottom = ( $phase1_bottom )
+  set top = ( $phase1_top )
+  if $occurrence = 2
+    set bottom = ( $phase2_bottom )
+    set top = ( $phase2_top $selp_top )
+  end
+  if $occurrence = 4
+    set bottom = ( $phase2_bottom )
+    set top = ( $phase2_top $seln_top )
+  end
+  let bottom_on = -1
+  let bottom_off = -1
+  let top_on = 1
+  let top_off = 1
+  let first_on = 1
+  let last_off = -1
 
-* and opens before the first of them opens
-let last1 = min(off1, off1b)
-let lastsel = min(min(offsel, offselb), min(offseln, offselnb) - period)
-let last2 = min(min(off2, off2b), lastsel)
-let fall_lead_ns = min(last1 - off1e, last2 - off2e) * 1e9
+  * bottom plates: the latest turn-on and turn-off count for the leads
+  foreach name $bottom
+    let ln_{$name} = ln(g_{$name} + 1e-18)
+    let on{$occurrence}_{$name} = -1
+    meas tran on{$occurrence}_{$name} when ln_{$name}=$&on_g rise=1 from=$&from to=$&to
+    let turn_on = on{$occurrence}_{$name}
+    if turn_on < 0
+      echo "error: $name does not reach 20 kohm between $&from and $&to s"
+      let failed = 1
+    end
+    if $occurrence < 5 & turn_on > 0
+      let off{$occurrence}_{$name} = -1
+      meas tran off{$occurrence}_{$name} when ln_{$name}=$&on_g fall=1 from=$&turn_on
+      let turn_off = off{$occurrence}_{$name}
+      if turn_off < 0
+        echo "error: $name does not turn off after $&turn_on s"
+        let failed = 1
+      end
+      if turn_off > bottom_off
+        let bottom_off = turn_off
+        set bottom_off_name = $name
+      end
+      let last_off = max(last_off, turn_off)
+    end
+    if turn_on > bottom_on
+      let bottom_on = turn_on
+      set bottom_on_name = $name
+    end
+    let first_on = min(first_on, turn_on)
+  end
 
-* every gate of one phase is off before any gate of the next turns on;
-* seln's phase 2 comes a period after selp's, so its edges move back by one
-let end1 = max(max(off1e, off1), off1b)
-let endsel = max(max(offsel, offselb), max(offseln, offselnb) - period)
-let end2 = max(max(max(off2e, off2), off2b), endsel)
-let beginsel = min(min(onsel, onselb), min(onseln, onselnb) - period)
-let begin2 = min(min(min(on2e, on2), on2b), beginsel)
-let begin1 = min(min(next1e, next1), next1b)
-let gap_ns = min(begin2 - end1, begin1 - end2) * 1e9
+  * top plates: the earliest
+  foreach name $top
+    let ln_{$name} = ln(g_{$name} + 1e-18)
+    let on{$occurrence}_{$name} = -1
+    meas tran on{$occurrence}_{$name} when ln_{$name}=$&on_g rise=1 from=$&from to=$&to
+    let turn_on = on{$occurrence}_{$name}
+    if turn_on < 0
+      echo "error: $name does not reach 20 kohm between $&from and $&to s"
+      let failed = 1
+    end
+    if $occurrence < 5 & turn_on > 0
+      let off{$occurrence}_{$name} = -1
+      meas tran off{$occurrence}_{$name} when ln_{$name}=$&on_g fall=1 from=$&turn_on
+      let turn_off = off{$occurrence}_{$name}
+      if turn_off < 0
+        echo "error: $name does not turn off after $&turn_on s"
+        let failed = 1
+      end
+      if turn_off < top_off
+        let top_off = turn_off
+        set top_off_name = $name
+      end
+      let last_off = max(last_off, turn_off)
+    end
+    if turn_on < top_on
+      let top_on = turn_on
+      set top_on_name = $name
+    end
+    let first_on = min(first_on, turn_on)
+  end
 
-echo "rise_lead_ns = $&rise_lead_ns"
-echo "fall_lead_ns = $&fall_lead_ns"
-echo "gap_ns = $&gap_ns"
+  if bottom_on < 0 | top_on > 0.5
+    echo "error: occurrence $occurrence has no bottom-plate or no top-plate switch"
+    let failed = 1
+  end
+  if $occurrence < 5 & failed = 0
+    if top_on - bottom_on < rise_lead
+      let rise_lead = top_on - bottom_on
+      let rise_bottom_time = bottom_on
+      let rise_top_time = top_on
+      set rise_bottom = $bottom_on_name
+      set rise_top = $top_on_name
+    end
+    if top_off - bottom_off < fall_lead
+      let fall_lead = top_off - bottom_off
+      let fall_bottom_time = bottom_off
+      let fall_top_time = top_off
+      set fall_bottom = $bottom_off_name
+      set fall_top = $top_off_name
+    end
+  end
+  if $occurrence > 1 & first_on - previous_off < gap
+    let gap = first_on - previous_off
+    set gap_occurrence = $occurrence
+  end
+  let previous_off = last_off
+end
+
+* the binding switches' own gate voltages where they cross 20 kohm
+if failed = 0
+  meas tran rise_bottom_v find gate_{$rise_bottom} at=$&rise_bottom_time
+  meas tran rise_top_v find gate_{$rise_top} at=$&rise_top_time
+  meas tran fall_bottom_v find gate_{$fall_bottom} at=$&fall_bottom_time
+  meas tran fall_top_v find gate_{$fall_top} at=$&fall_top_time
+  let rise_lead_ns = rise_lead * 1e9
+  let fall_lead_ns = fall_lead * 1e9
+  let gap_ns = gap * 1e9
+  echo "rise lead from $rise_bottom to $rise_top, fall lead from $fall_bottom to $fall_top, least gap before occurrence $gap_occurrence"
+  echo "rise_lead_ns = $&rise_lead_ns"
+  echo "fall_lead_ns = $&fall_lead_ns"
+  echo "gap_ns = $&gap_ns"
+else
+  echo "error: no edge figures, a switch was not seen to turn on and off"
+end
 .endc

@@ -1,4 +1,4 @@
-Edge order and non-overlap of the integrator's phases at its drivers
+Edge order and non-overlap of the integrator's switches at 20 kohm
 .include ota_bias.inc
 .include phases.inc
 
@@ -12,9 +12,9 @@ Vselp selp 0 pulse(0 {vdd} {1.5 * period + lead + dac_lag} {edge} {edge} {main_w
 Vseln seln 0 pulse(0 {vdd} {2.5 * period + lead + dac_lag} {edge} {edge} {main_width - dac_lag} {2 * period})
 
 .control
-tran 50p 240n 0 50p
-let half = v(vdd)[0] / 2
+tran 25p 240n 0 25p
 let start = 70n
 .endc
+.include int_monitors.inc
 .include edges.inc
 .end

@@ -118,47 +118,106 @@ test swing-no-output {a deck without the output node gives errors and no figure}
     list [dict exists $figures gain_swing_db] [expr {[llength $errors] > 0}]
 } -result {0 1}
 
-# edge order at the integrator's drivers: the stand-in's complements are late
-# by known amounts against the bench's pins (early phases lead by 0.5 ns and
-# fall 1 ns ahead, 2.5 ns between phases)
-test edges-known {the later complement of phase 1 sets the gap} -body {
+# Edge order at the integrator's switches, on while under 20 kohm. The
+# stand-in's monitors pass 0.5 uA at 10 mV at the mid-edges of their phases
+# (bottom plates lead by 0.5 ns and open 1 ns ahead, 2.5 ns between phases),
+# moved by known amounts.
+proc no_edges {case} {
+    lassign [run_deck [file join $::cases $case.sp]] figures errors
+    list [dict exists $figures rise_lead_ns] [dict exists $figures fall_lead_ns] \
+        [dict exists $figures gap_ns] [expr {[llength $errors] > 0}]
+}
+
+test edges-known {a phase-1 switch turning off late sets the gap} -body {
     lassign [run_deck [file join $::cases edges_known.sp]] figures errors
-    list [llength $errors] [dict get $figures rise_lead_ns] [dict get $figures fall_lead_ns] \
-        [near [dict get $figures gap_ns] 2.2 0.01]
-} -result {0 0.5 1 1}
+    list [llength $errors] [near [dict get $figures rise_lead_ns] 0.5 0.003] \
+        [near [dict get $figures fall_lead_ns] 1.0 0.003] [near [dict get $figures gap_ns] 2.2 0.003] \
+        [near [dict get $figures rise_bottom_v] 1.5 0.02]
+} -result {0 1 1 1 1}
 
-test edges-phase2-late {the later complement of phase 2 sets the gap} -body {
-    near [figure edges_phase2_late gap_ns] 2.2 0.01
+test edges-phase2-late {a phase-2 switch turning off late sets the gap} -body {
+    near [figure edges_phase2_late gap_ns] 2.2 0.003
 } -result 1
 
-test edges-rise-early {ph2b falling 0.1 ns before ph2e rises reads -0.1 ns} -body {
-    near [figure edges_rise_early rise_lead_ns] -0.1 0.01
+test edges-rise-early {s4 on 0.1 ns before s2 reads -0.1 ns} -body {
+    near [figure edges_rise_early rise_lead_ns] -0.1 0.003
 } -result 1
 
-test edges-seln-early {selnb falling 0.1 ns before ph2e rises reads -0.1 ns} -body {
-    near [figure edges_seln_early rise_lead_ns] -0.1 0.01
+test edges-seln-early {s6n on 0.1 ns before s2 in seln's phase 2 reads -0.1 ns} -body {
+    near [figure edges_seln_early rise_lead_ns] -0.1 0.003
 } -result 1
 
-test edges-fall-early {ph1b rising 0.1 ns before ph1e falls reads -0.1 ns} -body {
-    near [figure edges_fall_early fall_lead_ns] -0.1 0.01
+test edges-fall-early {s3_low off 0.1 ns before s1 reads -0.1 ns} -body {
+    near [figure edges_fall_early fall_lead_ns] -0.1 0.003
 } -result 1
 
-test edges-seln-fall-early {selnb rising 0.1 ns before ph2e falls reads -0.1 ns} -body {
-    near [figure edges_seln_fall_early fall_lead_ns] -0.1 0.01
+test edges-seln-fall-early {s6n off 0.1 ns before s2 reads -0.1 ns} -body {
+    near [figure edges_seln_fall_early fall_lead_ns] -0.1 0.003
 } -result 1
 
-test edges-sel-late {selpb rising last in phase 2 sets the gap} -body {
-    near [figure edges_sel_late gap_ns] 1.8 0.01
+test edges-sel-late {s6p turning off last in phase 2 sets the gap} -body {
+    near [figure edges_sel_late gap_ns] 1.8 0.003
 } -result 1
 
-test edges-seln-late {selnb rising later than selpb sets the gap} -body {
-    near [figure edges_seln_late gap_ns] 1.7 0.01
+test edges-seln-late {s6n turning off later than s6p sets the gap} -body {
+    near [figure edges_seln_late gap_ns] 1.7 0.003
 } -result 1
 
-test edges-no-driver {a cell without ph2b gives errors and no figure} -body {
-    lassign [run_deck [file join $::cases edges_no_driver.sp]] figures errors
-    list [dict exists $figures rise_lead_ns] [expr {[llength $errors] > 0}]
-} -result {0 1}
+test edges-rise-past {a top plate on 0.01 ns before the bottom plate reads -0.01 ns} -body {
+    near [figure edges_rise_past rise_lead_ns] -0.01 0.003
+} -result 1
+
+test edges-rise-inside {a top plate on 0.01 ns after the bottom plate reads 0.01 ns} -body {
+    near [figure edges_rise_inside rise_lead_ns] 0.01 0.003
+} -result 1
+
+test edges-fall-past {a bottom plate off 0.01 ns after the top plate reads -0.01 ns} -body {
+    near [figure edges_fall_past fall_lead_ns] -0.01 0.003
+} -result 1
+
+test edges-fall-inside {a bottom plate off 0.01 ns before the top plate reads 0.01 ns} -body {
+    near [figure edges_fall_inside fall_lead_ns] 0.01 0.003
+} -result 1
+
+test edges-bottom-low-later {the later of two bottom-plate levels counts, low end later} -body {
+    list [near [figure edges_bottom_low_later rise_lead_ns] 0.3 0.003] \
+        [near [figure edges_bottom_low_later fall_lead_ns] 0.8 0.003]
+} -result {1 1}
+
+test edges-bottom-high-later {the later of two bottom-plate levels counts, high end later} -body {
+    list [near [figure edges_bottom_high_later rise_lead_ns] 0.3 0.003] \
+        [near [figure edges_bottom_high_later fall_lead_ns] 0.8 0.003]
+} -result {1 1}
+
+test edges-top-low-earlier {the earlier of two top-plate levels counts, low end earlier} -body {
+    list [near [figure edges_top_low_earlier rise_lead_ns] 0.3 0.003] \
+        [near [figure edges_top_low_earlier fall_lead_ns] 0.8 0.003]
+} -result {1 1}
+
+test edges-top-high-earlier {the earlier of two top-plate levels counts, high end earlier} -body {
+    list [near [figure edges_top_high_earlier rise_lead_ns] 0.3 0.003] \
+        [near [figure edges_top_high_earlier fall_lead_ns] 0.8 0.003]
+} -result {1 1}
+
+test edges-last-low {the last of two switches off sets the gap, low end last} -body {
+    near [figure edges_last_low gap_ns] 2.3 0.003
+} -result 1
+
+test edges-last-high {the last of two switches off sets the gap, high end last} -body {
+    near [figure edges_last_high gap_ns] 2.3 0.003
+} -result 1
+
+test edges-first-on {the first switch on in the next phase sets the gap} -body {
+    near [figure edges_first_on gap_ns] 2.2 0.003
+} -result 1
+
+test edges-never-on {a monitor that stays above 20 kohm gives errors and no figure} -body {
+    no_edges edges_never_on
+} -result {0 0 0 1}
+
+test edges-missing {a listed monitor without vectors gives errors and no figure} -body {
+    no_edges edges_missing
+} -result {0 0 0 1}
 
 # summing-node and bottom-plate extremes at 5.5 V
 proc no_figure {case names} {

@@ -1,3 +1,5 @@
-Edge case: ph1b rises 1.1 ns early, 0.1 ns before ph1e falls
-.param d1=-1.1n d2=0.1n ds=0.1n dn=0.1n
+Edge case: s3_low turns off 1.1 ns early, 0.1 ns before s1
 .include $ROOT/tests/cases/edges_fake.inc
+.param s3_low_off = -1.1n
+.include $ROOT/benches/edges.inc
+.end

@@ -1,3 +1,5 @@
-Edge case: phase 2's complement the later one
-.param d1=0.1n d2=0.3n ds=0.1n dn=0.1n
+Edge case: s4 turns off 0.3 ns late
 .include $ROOT/tests/cases/edges_fake.inc
+.param s4_off = 0.3n
+.include $ROOT/benches/edges.inc
+.end

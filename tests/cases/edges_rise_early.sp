@@ -1,3 +1,5 @@
-Edge case: ph2b falls 0.6 ns early, 0.1 ns before ph2e rises
-.param d1=0.1n d2=-0.6n ds=0.1n dn=0.1n
+Edge case: s4 turns on 0.6 ns early, 0.1 ns before s2
 .include $ROOT/tests/cases/edges_fake.inc
+.param s4_on = -0.6n
+.include $ROOT/benches/edges.inc
+.end

@@ -1,3 +1,5 @@
-Edge case: selpb rises 0.7 ns late, later than ph2b
-.param d1=0.1n d2=0.1n ds=0.7n dn=0.1n
+Edge case: s6p turns off 0.7 ns late, the last of phase 2
 .include $ROOT/tests/cases/edges_fake.inc
+.param s6p_off = 0.7n
+.include $ROOT/benches/edges.inc
+.end

@@ -1,3 +1,5 @@
-Edge case: selnb falls 4.6 ns early, 0.1 ns before ph2e rises
-.param d1=0.1n d2=0.1n ds=0.1n dn=-4.6n
+Edge case: s6n turns on 4.6 ns early, 0.1 ns before s2
 .include $ROOT/tests/cases/edges_fake.inc
+.param s6n_on = -4.6n
+.include $ROOT/benches/edges.inc
+.end

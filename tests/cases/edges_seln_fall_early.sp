@@ -1,3 +1,5 @@
-Edge case: selnb rises 1.1 ns early, 0.1 ns before ph2e falls
-.param d1=0.1n d2=0.1n ds=0.1n dn=-1.1n
+Edge case: s6n turns off 1.1 ns early, 0.1 ns before s2
 .include $ROOT/tests/cases/edges_fake.inc
+.param s6n_off = -1.1n
+.include $ROOT/benches/edges.inc
+.end

@@ -1,3 +1,6 @@
-Edge case: selnb rises 0.8 ns late, the latest of phase 2
-.param d1=0.1n d2=0.1n ds=0.7n dn=0.8n
+Edge case: s6n turns off 0.8 ns late, later than s6p
 .include $ROOT/tests/cases/edges_fake.inc
+.param s6p_off = 0.7n
+.param s6n_off = 0.8n
+.include $ROOT/benches/edges.inc
+.end

@@ -1,0 +1,8 @@
+Edge case: s2_low turns on and off 0.2 ns late, s2_high 0.1 ns
+.include $ROOT/tests/cases/edges_fake.inc
+.param s2_low_on = 0.2n
+.param s2_low_off = 0.2n
+.param s2_high_on = 0.1n
+.param s2_high_off = 0.1n
+.include $ROOT/benches/edges.inc
+.end

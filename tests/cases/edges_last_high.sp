@@ -1,0 +1,6 @@
+Edge case: s3_high turns off 0.2 ns late, s3_low 0.1 ns
+.include $ROOT/tests/cases/edges_fake.inc
+.param s3_low_off = 0.1n
+.param s3_high_off = 0.2n
+.include $ROOT/benches/edges.inc
+.end

@@ -1,0 +1,5 @@
+Edge case: s3_high turns on 0.49 ns early, 0.01 ns after s1
+.include $ROOT/tests/cases/edges_fake.inc
+.param s3_high_on = -0.49n
+.include $ROOT/benches/edges.inc
+.end

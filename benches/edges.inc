@@ -1,8 +1,9 @@
 * Edge order at the switches, each on while its resistance is under
 * 20 kohm. Reads the vectors g_NAME (S) and gate_NAME (V) and the lists
 * phase1_bottom, phase1_top, phase2_bottom, phase2_top, selp_top and
-* seln_top of int_monitors.inc, and needs a tran run to 240 ns and the
-* vector start, some ns ahead of a phase 1 and after the last one ends.
+* seln_top of int_monitors.inc. The vector start lies a few ns ahead of
+* a phase 1 whose phase 2 raises selp, the next phase 2 raises seln, and
+* the run goes on into the phase 1 after that.
 .control
 let period = 1 / 12.8meg
 
@@ -60,13 +61,19 @@ foreach occurrence 1 2 3 4 5
         let bottom_off = turn_off
         set bottom_off_name = $name
       end
-      let last_off = max(last_off, turn_off)
+      if turn_off > last_off
+        let last_off = turn_off
+        set last_off_name = $name
+      end
     end
     if turn_on > bottom_on
       let bottom_on = turn_on
       set bottom_on_name = $name
     end
-    let first_on = min(first_on, turn_on)
+    if turn_on < first_on
+      let first_on = turn_on
+      set first_on_name = $name
+    end
   end
 
   * top plates: the earliest
@@ -91,13 +98,19 @@ foreach occurrence 1 2 3 4 5
         let top_off = turn_off
         set top_off_name = $name
       end
-      let last_off = max(last_off, turn_off)
+      if turn_off > last_off
+        let last_off = turn_off
+        set last_off_name = $name
+      end
     end
     if turn_on < top_on
       let top_on = turn_on
       set top_on_name = $name
     end
-    let first_on = min(first_on, turn_on)
+    if turn_on < first_on
+      let first_on = turn_on
+      set first_on_name = $name
+    end
   end
 
   if bottom_on < 0 | top_on > 0.5
@@ -122,9 +135,11 @@ foreach occurrence 1 2 3 4 5
   end
   if $occurrence > 1 & first_on - previous_off < gap
     let gap = first_on - previous_off
-    set gap_occurrence = $occurrence
+    set gap_off = $previous_off_name
+    set gap_on = $first_on_name
   end
   let previous_off = last_off
+  set previous_off_name = $last_off_name
 end
 
 * the binding switches' own gate voltages where they cross 20 kohm
@@ -136,7 +151,7 @@ if failed = 0
   let rise_lead_ns = rise_lead * 1e9
   let fall_lead_ns = fall_lead * 1e9
   let gap_ns = gap * 1e9
-  echo "rise lead from $rise_bottom to $rise_top, fall lead from $fall_bottom to $fall_top, least gap before occurrence $gap_occurrence"
+  echo "rise lead from $rise_bottom to $rise_top, fall lead from $fall_bottom to $fall_top, least gap from $gap_off to $gap_on"
   echo "rise_lead_ns = $&rise_lead_ns"
   echo "fall_lead_ns = $&fall_lead_ns"
   echo "gap_ns = $&gap_ns"

@@ -185,12 +185,13 @@ First review
        between phases so that 2 ns remain after the drivers' inverter.
      - Rows int_rise_lead, int_fall_lead (0 ns at least) and int_gap (2 ns
        at least) from ``benches/int_edges.sp`` and ``benches/edges.inc``,
-       which time every switch gate at half the supply on the pins and the
-       drivers' outputs, over the grid on the schematic, held by ``make
-       integrator``; the extracted drivers come with the modulator's layout
-       (``unbuilt:cell:sdm:integrator_rows``). ``tests/benches.test`` checks
-       the measure on a stand-in whose complements are late or early by
-       known amounts.
+       which time every switch where its resistance crosses 20 kohm, on
+       copies of the switches (``benches/int_monitors.inc``) whose gates
+       follow the cell's own gate nets, over the grid on the schematic,
+       held by ``make integrator``; the extracted drivers come with the
+       modulator's layout (``unbuilt:cell:sdm:integrator_rows``).
+       ``tests/benches.test`` checks the measure on stand-in switch currents
+       that cross 20 kohm early or late by known amounts.
    * - DR-16
      - SNDR never ran at fs, -40 C, 3.0 V, nor at 5.5 V on three process
        corners.

@@ -127,6 +127,54 @@ and to +0.002 V with them. With the DAC 4 ns later the OTA has absorbed most
 of the Cs charge first, and the second run read +0.22 V. The lag counts in the settling time, which is measured
 from the start of phase 2.
 
+The leads and the gap are read where each switch turns on or off, which
+we take as the point where its resistance crosses 20 kohm, not where its
+gate crosses half the supply. An NMOS whose node sits near vcmi needs far
+more than half the supply for that. int_edges therefore carries a copy
+of every switch in `benches/int_monitors.inc`, written by
+`benches/int_monitors.tcl` from the sizes file, with the cell's devices
+and finger counts. The copies' gates follow the cell's own gate nets
+(ph1e, xdut.ph1b, ...) through voltage-controlled sources, so they do not
+load the drivers. Each copy has 10 mV across it at the level of its node,
+and it is on while its devices' channel current exceeds 0.5 uA. The
+terminal current cannot be used, because the gate edge couples far more
+than that into the terminals. The levels are:
+
+| Switch | Judged at |
+|---|---|
+| s1 | vcmi |
+| s2 | vcmi - 0.15 V and vcmi + 0.15 V (the summing node over the input common mode) |
+| s3 | vss, VDD/2 and vdd |
+| s4, s5, c1 | vcmo |
+| s6 | vdd |
+| s7 | vss |
+| c2 | vb3 |
+| c3 | vcmo - 0.1705 VDD, vcmo and vcmo + 0.1705 VDD |
+| c4 | vb3 - 0.1 V and vb3 + 0.1 V |
+
+An NMOS turns on latest and off earliest at the top of its range and a
+PMOS at the bottom, so every range is judged at both ends. A transmission
+gate is weakest inside its range, so its middle is judged as well (s2
+gains one once it carries a PMOS on ph2eb). vcmi
+and vb3 are taken at the operating point, because the bench replicas sag
+under the plates' charge for tens of ns. In each phase the latest
+bottom-plate switch and the earliest top-plate or CMFB switch set the
+rise and fall leads, and the gap runs from the last switch of one phase
+turning off to the first of the next turning on. The bench prints which
+switches set each figure, and the gate voltages at which the two that set
+each lead cross 20 kohm (rise_bottom_v, rise_top_v, fall_bottom_v,
+fall_top_v) for the clock generator's timing.
+
+At ss, -40 C, 3.0 V, s1 reaches 20 kohm at ph1e = 2.74 V, 0.46 ns into
+the 0.5 ns edge, and the input switch's NMOS at vss at ph1 = 0.96 V, so
+the rise lead is 0.20 ns where the pins give 0.5 ns. Over the grid, s1
+turns on between ph1e = 2.06 V (sf, 125 C) and 2.84 V (fs, -40 C), the
+rise lead is set by s1 and s3 everywhere, the fall lead by s2 at
+vcmi - 0.15 V and c3, and the gap by the PMOS of s3 at vdd, which ph1b
+holds on after ph1 has fallen, and s2. These figures are from
+`signoff sim signoff/integrator.toml int_edges --schematic --at
+temp=-40,27,125 --at vdd=3.0,5.5 -j 2` at fcae747.
+
 ### Reference decoupling
 
 The plates bring up to about 1 pC to vcmi and to vcmo at each phase edge.
@@ -162,7 +210,7 @@ layout (`unbuilt:cell:sdm:integrator_rows` in `signoff/pending`).
 |---|---|---|
 | int_settle | three idle periods, then one phase 2 that integrates a 1 V differential step from the input and seln | settle_ns, from the start of phase 2 to within 0.1 % of the phase's last value |
 | int_vsum | the ideal loop at a DC input of +0.707 VDD and of -0.707 VDD, eight periods each after four | vsum_min and vsum_room (VDD less the highest) of the summing nodes and the shared bottom plates |
-| int_edges | three periods of the pins' phases with each select once | rise_lead_ns, fall_lead_ns, gap_ns (DR-15) |
+| int_edges | three periods of the pins' phases with each select once, and a copy of every switch read at 20 kohm | rise_lead_ns, fall_lead_ns, gap_ns (DR-15), and the gate voltages of the switches that set the leads |
 | cmfb_loop | Tian's probe at the load gates, held in phase 2 (`doc/cmfb.md`) | cm_gain_db, cm_ugf_mhz, cm_pm_deg and the step check |
 
 The benches start the floating nodes at their levels with bench switches
@@ -175,12 +223,14 @@ and DAC control from `benches/int_loop.inc` as ideal bench elements.
 | int_vsum_min | 0 V at least | 0.068 V | sf_hot_high, 125 C, 5.5 V |
 | int_vsum_room | 0 V at least | 0.230 V | fs_cold_low, -40 C, 3.0 V |
 | cm_pm | 45 degrees at least | 90.9 degrees | ss, -40 C, 3.0 V |
-| int_rise_lead | 0 ns at least | 0.5 ns | every point |
-| int_fall_lead | 0 ns at least | 1.0 ns | every point |
-| int_gap | 2 ns at least | 2.25 ns | sf_hot_high, 125 C, 3.0 V |
+| int_rise_lead | 0 ns at least | 0.199 ns | fs_cold_low, -40 C, 3.0 V |
+| int_fall_lead | 0 ns at least | 0.927 ns | sf_hot_high, -40 C, 5.5 V |
+| int_gap | 2 ns at least | 2.161 ns | sf_hot_high, 125 C, 5.5 V |
 
 The figures are from `make integrator` at a2e9f7f, 42 points, 3.5 minutes
-on 8 cores (23.0 core-minutes).
+on 8 cores (23.0 core-minutes). The three edge rows are from `signoff sim
+signoff/integrator.toml int_edges --schematic --at temp=-40,27,125 --at
+vdd=3.0,5.5 -j 2` at fcae747, 42 points, 2.9 minutes on 2 cores.
 
 ### Plates past the rails
 

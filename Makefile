@@ -109,7 +109,7 @@ integrator: netlists
 	signoff sim signoff/integrator.toml $(INTEGRATOR_BENCHES) --schematic \
 		--at temp=-40,27,125 --at vdd=3.0,5.5 > build/integrator_sim.log 2>&1 \
 		|| { tail -20 build/integrator_sim.log; exit 1; }
-	tclsh benches/schematic_rows.tcl signoff/integrator.toml \
+	tclsh benches/schematic_rows.tcl --pending signoff/pending signoff/integrator.toml \
 		build/signoff/integrator.sim.$(subst $(space),+,$(strip $(INTEGRATOR_BENCHES)))/spec/values.csv
 
 # the integrator's transient cost in an ideal loop under each option set,

@@ -15,7 +15,7 @@ TABLE_DIR := build/tables
 TABLES := $(CORNERS:%=$(TABLE_DIR)/%.done) $(CORNERS:%=$(TABLE_DIR)/switch_%.done)
 
 .PHONY: all tables table-runs sizes netlists layouts typical accuracy study proof proof-sets \
-	integrator cost test unit-tests check-generated check clean
+	integrator integrator-faults cost test unit-tests check-generated check clean
 
 all: tables sizes netlists layouts typical
 
@@ -107,6 +107,12 @@ integrator: netlists
 	tclsh benches/schematic_rows.tcl signoff/integrator.toml \
 		build/signoff/integrator.sim.$(subst $(space),+,$(strip $(INTEGRATOR_BENCHES)))/spec/values.csv
 
+# the integrator's planted faults from signoff/integrator.toml, each on a
+# patched copy over its row's grid on the schematic; a miss fails unless
+# signoff/pending lists it as integrator:fault:NAME
+integrator-faults:
+	tclsh benches/integrator_faults.tcl -j $(JOBS) signoff/integrator.toml
+
 # the integrator's transient cost in an ideal loop under each option set,
 # one run at a time; outside CI
 cost: netlists
@@ -139,7 +145,7 @@ unit-tests: tables
 
 test: check-generated unit-tests
 
-check: test layouts proof integrator
+check: test layouts proof integrator integrator-faults
 	signoff run $(CONFIG)
 
 clean:

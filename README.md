@@ -11,6 +11,7 @@ On a fresh machine, from the repository root:
 
     make          # device tables, sizing, netlists, layouts, benches at the typical corner
     make check    # what CI runs: tables, unit tests, the sizer's proof, the integrator's rows, then signoff run signoff/sdm.toml
+    make integrator-faults  # the integrator's planted faults, each in a patched copy on the schematic; make check runs it after the rows
 
 `make tables` alone builds the device tables under `build/tables`, one
 ngspice worker per process corner (`JOBS=N` sets the number of workers),

@@ -194,3 +194,109 @@ plate dips at the start of phase 1, and follows it to -0.6 V. The switches'
 junctions conduct briefly there. No row covers these plates yet,
 and charge-cancelling dummies or a different end of phase 2 for the top
 plates are not built (`unbuilt:cell:sdm:top_plates` in `signoff/pending`).
+
+## Planted faults
+
+The integrator's rows are held on the schematic until its layout exists,
+and signoff plants its own faults only inside `signoff run`, on extracted
+layouts. The integrator's faults are therefore `[[fault]]` entries in
+`signoff/integrator.toml`, written as in `signoff/sdm.toml`, and
+`make integrator-faults` plants them on the schematic. Each patch in
+`tests/faults/` changes one line of `cells/integrator_sizes.tcl`.
+
+| Fault | Change | Must fail |
+|---|---|---|
+| ci_cut | Ci from five 250 fF units to three a side (`ci 5` to `ci 3`) | int_swing_room |
+| cr_cut | Cr from four 25 fF units to one a side (`cr 4` to `cr 1`) | cm_offset |
+
+Both rows are still being written, and until they stand in
+`signoff/integrator.toml` the runner stops at each fault with "the
+configuration has no row", so the target fails.
+
+For each fault `benches/integrator_faults.tcl` copies the tracked files as
+they are in the work tree into `build/faults/NAME/copy`, with `build/tables`
+linked, and applies the patch with `patch -p1 --batch --forward` as signoff
+does. It then runs the entry's build and the row's bench with `signoff sim
+--schematic` at every corner over the row's `at`. The fault is caught when
+the row misses at one point at least. A fault that no point catches is a
+miss, printed with the row's worst figure, and it fails the target unless
+`signoff/pending` lists it as `integrator:fault:NAME` with the run that
+showed it. A pending row over a fault that was caught fails as well, so it
+gets removed. A patch that does not apply, a failed build or simulation and
+a row without a number at some point are errors and never count as a catch.
+Only the configuration's own faults are planted. The OTA's faults in
+`signoff/sdm.toml`, which `signoff/integrator.toml` includes, stay with
+`signoff run`.
+
+Each patch keeps one line of context on either side, the lines around `set
+capacitors` and `set cmfb`. Patch finds them at an offset, or with one of
+them changed, so the patches apply to a sizes file with other switch and
+driver entries. They have to be re-cut when the changed line itself is
+regenerated, for example with a new unit size or decoupling count. When the
+rows move into `signoff/sdm.toml` with the modulator's layout, the entries
+move unchanged (their build redraws the layouts already), and a pending row
+becomes `sdm:faults:NAME`.
+
+### Cost
+
+The copy, patch and build of a fault take about 2 s, and the rest is the
+row's bench over the 42 points. On 2 cores (`-j 2`), on the cell of b433e73:
+
+| Bench | Wall | Processor | Run |
+|---|---|---|---|
+| int_vsum, a whole fault through the runner | 136 s | 259 s | the trial of s2 and s4 below |
+| int_settle, unpatched | 91 s | 174 s | `signoff sim signoff/integrator.toml int_settle --schematic --at temp=-40,27,125 --at vdd=3.0,5.5 -j 2` |
+| cmfb_loop, unpatched | 218 s | 416 s | the same with cmfb_loop |
+
+ci_cut should then take about 1.5 minutes and cr_cut about 3.7, if the
+benches of the new rows cost what int_settle and cmfb_loop cost now.
+
+### Trials on the current cell
+
+With the two rows missing, we tried the runner end to end on existing rows
+with throwaway entries and patches (not committed), each run as `tclsh
+benches/integrator_faults.tcl -j 2 signoff/integrator.toml NAME` on the
+cell of b433e73:
+
+| Trial patch | Row | Result |
+|---|---|---|
+| s2 from six NMOS fingers to one | int_vsum_min | miss, worst 0.062 V at sf_hot_high, 125 C, 5.5 V |
+| s2 to one finger and s4 from four PMOS fingers to one | int_vsum_min | caught at 4 of 42 points, worst -0.112 V at sf_hot_high, 125 C, 5.5 V |
+| ph1 driver PMOS from two fingers to one | int_gap | miss, worst 2.11 ns at sf_hot_high, 125 C, 3.0 V |
+
+The unpatched cell reads 0.324 V of int_vsum_min at sf_hot_high, 125 C,
+5.5 V (`signoff sim signoff/integrator.toml int_vsum --schematic --corner
+sf_hot_high --at temp=125 --at vdd=5.5`). The fourth review caught s2 at one
+finger on the sizes of that time. Cut from today's six fingers, it leaves
+62 mV.
+
+The two real patches were run at the review's points with `signoff sim` in
+scratch copies. For Ci we used a throwaway copy of `benches/int_vsum.sp` that
+also writes out both outputs in its two loop runs, at tt, 27 C, 3.0 V.
+
+| Ci at tt, 27 C, 3.0 V | Unpatched | Ci cut |
+|---|---|---|
+| differential output at the phase ends | 0.332 VDD | 0.552 VDD |
+| outputs from vcmo at the phase ends | -0.421 to +0.610 V | -0.794 to +0.906 V |
+| output common mode from vcmo at the phase ends | +0.067 to +0.119 V | +0.034 to +0.116 V |
+| peak differential output, 4.4 ns into phase 2 | 0.619 VDD | 0.858 VDD |
+| outputs from vcmo at that peak | -1.012 to +0.848 V | -1.436 to +1.138 V |
+
+The review saw 0.331 and 0.551 VDD. A swing of 0.341 VDD about vcmo, as the
+OTA rows check it, reaches 0.512 V either side at 3.0 V. The unpatched
+outputs pass that on the high side already, because the common mode sits
+above vcmo, and the reversal's peaks pass it on both sides. Whatever
+int_swing_room reads, it has to pass on the unpatched cell before ci_cut can
+be caught by it.
+
+For Cr, cmfb_loop at fs_cold_low, -40 C, 5.5 V (`signoff sim
+signoff/integrator.toml cmfb_loop --schematic --corner fs_cold_low --at
+temp=-40 --at vdd=5.5`) reads a cm_offset_mv of +119.64 unpatched and
++93.49 with the cut, where the review saw -278.5 on its sizes. Over the grid
+(`--at temp=-40,27,125 --at vdd=3.0,5.5 -j 2`) the unpatched cell reads
++82.4 mV (ss, -40 C, 3.0 V) to +184.2 mV (ff, 125 C, 5.5 V). With the cut,
+35 points read +93.5 to +266.8 mV (ff, -40 C, 3.0 V). The other 7, all at
+125 C (tt at 5.5 V, both ff corners and fs_cold_low at either supply), fail
+the bench's own check, because outp still moves 0.13 to 0.31 mV in the last
+100 ns of the held phase. A row on cm_offset_mv then has no value at those
+points, which the runner reports as an error and signoff as no catch.

@@ -102,7 +102,7 @@ proof-sets: tables
 INTEGRATOR_BENCHES := int_edges int_settle int_vsum cmfb_loop
 integrator: netlists
 	signoff sim signoff/integrator.toml $(INTEGRATOR_BENCHES) --schematic \
-		--at temp=-40,27,125 --at vdd=3.0,5.5 > build/integrator_sim.log 2>&1 \
+		--at temp=-40,27,125 --at vdd=3.0,5.5 -j $(JOBS) > build/integrator_sim.log 2>&1 \
 		|| { tail -20 build/integrator_sim.log; exit 1; }
 	tclsh benches/schematic_rows.tcl signoff/integrator.toml \
 		build/signoff/integrator.sim.$(subst $(space),+,$(strip $(INTEGRATOR_BENCHES)))/spec/values.csv

@@ -34,7 +34,9 @@ namespace eval cmfb_loop {
     variable sweep_stop 1e10
     variable sweep_points 40
 
-    variable ports {vdd vss vinp vinn ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo}
+    variable ports {vdd vss vinp vinn vrefp vrefn ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo}
+    # the DAC's reference pins on the rails
+    variable ties {vrefp vdd vrefn vss}
     variable gate_net cm_gate
     variable probe_cell integrator_cmprobe
     variable pins {outp outn inp inn cm}
@@ -305,6 +307,14 @@ proc cmfb_loop::node {net ports} {
     return xdut.$net
 }
 
+# the bench's nets on the integrator's ports, in port order
+proc cmfb_loop::pin_nets {ports} {
+    variable ties
+    lmap port $ports {
+        expr {[dict exists $ties $port] ? [dict get $ties $port] : $port}
+    }
+}
+
 # clocks: PWL pulses, the last phase 2 held high
 
 proc cmfb_loop::pulse_train {node starts high vdd held} {
@@ -422,7 +432,7 @@ proc cmfb_loop::tran_deck {header netlist vdd probe} {
     set text [deck_head "cmfb_loop: clocked integrator held in phase 2, then a common-mode step" $header $netlist]
     append text "[clock_sources $vdd]\n"
     append text "Vinp vinp 0 {vdd/2}\nVinn vinn 0 {vdd/2}\n"
-    append text "Xdut $ports integrator\n"
+    append text "Xdut [pin_nets $ports] integrator\n"
 
     append text "\n* start from the operating levels\n"
     append text "Vstart start 0 pwl(0 1 2n 1 2.1n 0)\n"
@@ -458,7 +468,7 @@ proc cmfb_loop::ac_deck {header netlist copy probe levels} {
         append text "V$select $select 0 [expr {$select eq [held_select] ? "{vdd}" : 0}]\n"
     }
     append text "Vinp vinp 0 {vdd/2}\nVinn vinn 0 {vdd/2}\n"
-    append text "Xdut $ports $probe_cell\n"
+    append text "Xdut [pin_nets $ports] $probe_cell\n"
 
     # The inductors are shorts for the operating point and open at the
     # swept frequencies, so the loop is intact where it is measured

@@ -2,7 +2,7 @@ Edge order and non-overlap of the integrator's phases at its drivers
 .include ota_bias.inc
 .include phases.inc
 
-Xdut vdd vss vinp vinn ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo integrator
+Xdut vdd vss vinp vinn vdd vss ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo integrator
 
 Vinp vinp 0 {vdd / 2}
 Vinn vinn 0 {vdd / 2}

@@ -3,7 +3,7 @@
 .include phases.inc
 .param half = {period / 2}
 
-Xdut vdd vss vinp vinn ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo integrator
+Xdut vdd vss vinp vinn vdd vss ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo integrator
 
 * The operating point leaves the floating nodes near 0 V, and the first
 * cycles would be spent starting up. Bench switches hold them at their

@@ -2,7 +2,7 @@
 set unit {w 5 l 0.5}
 set switches {
     s1  {n 3 p 0}
-    s2  {n 6 p 0}
+    s2  {n 5 p 3}
     s3  {n 1 p 3}
     s4  {n 0 p 4}
     s5  {n 0 p 4}
@@ -16,6 +16,7 @@ set switches {
 set drivers {
     ph1  {n 1 p 2}
     ph2  {n 1 p 2}
+    ph2e {n 1 p 1}
     selp {n 1 p 1}
     seln {n 1 p 1}
 }

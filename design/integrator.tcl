@@ -28,24 +28,28 @@ set most 16
 
 # One inverter per complemented phase. Its edge time constant is the
 # on-resistance at full gate drive times the PMOS gates it drives.
-set drivers {phases {ph1 ph2 selp seln} edge_ns 0.15}
+set drivers {phases {ph1 ph1e ph2 ph2e selp seln} edge_ns 0.15}
+
+# the input's common mode, VDD/2 +/- spread in V
+set input_common_mode {spread 0.3}
 
 # Per side: phase (or the phases of sides p and n), capacitors moved, the
 # node's voltage range and, where the capacitor need not settle with the
-# integrating phase, a share of its own. ph1e and ph2e have no driver, so
-# s1 and s2 can only be NMOS. The summing node jumps at the phase edges and is back within
-# 50 mV of vcmi by the time the switch's resistance sets the settling, so
-# s2 is sized over that. c3 spans half the 0.341 VDD differential swing.
-# Cr has the whole phase to settle, and a smaller switch leaves less charge
-# on it, so c1 to c4 take a tenth of the settling row.
+# integrating phase, a share of its own. s2's range is the summing node's
+# level late in phase 2 over the input's common-mode range, from the charge
+# balance and the charge that s2 and the reset switch s1 leave each cycle.
+# The DAC's reference pins are tied to the rails by default. c3 spans half
+# the 0.341 VDD differential swing. Cr has the whole phase to settle, and a
+# smaller switch leaves less charge on it, so c1 to c4 take a tenth of the
+# settling row.
 set switches {
     s1 {phase ph1e moves {cs cd} node {level vcmi}}
-    s2 {phase ph2e moves {cs cd} node {level vcmi spread 0.05}}
+    s2 {phase ph2e moves {cs cd} node {level summing reset s1}}
     s3 {phase ph1 moves cs node {level rails}}
     s4 {phase ph2 moves cs node {level vcmo}}
     s5 {phase ph1 moves cd node {level vcmo}}
-    s6 {phase {selp seln} moves cd node {level vdd}}
-    s7 {phase {seln selp} moves cd node {level vss}}
+    s6 {phase {selp seln} moves cd node {level vrefp}}
+    s7 {phase {seln selp} moves cd node {level vrefn}}
     c1 {phase ph1 moves cr node {level vcmo} share 0.1}
     c2 {phase ph1 moves cr node {level vb3} share 0.1}
     c3 {phase ph2 moves cr node {level vcmo spread_vdd 0.1705} share 0.1}

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Predicted worst on-resistance of switches against an ngspice operating point
-#   tclsh gomtra/switch_proof.tcl ?-sizes FILE? ?-predictions FILE? ?-out DIR? ?-switches {s3 s1}?
+#   tclsh gomtra/switch_proof.tcl ?-sizes FILE? ?-predictions FILE? ?-out DIR? ?-switches {s3 s1 s2}?
 
 namespace eval switch_proof {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -175,9 +175,9 @@ proc switch_proof::run {sizes predictions out names} {
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set options [dict create -sizes [file join $switch_proof::root cells integrator_sizes.tcl] \
         -predictions [file join $switch_proof::root cells integrator_predictions.csv] \
-        -out [file join $switch_proof::root build switch_proof] -switches {s3 s1}]
+        -out [file join $switch_proof::root build switch_proof] -switches {s3 s1 s2}]
     if {[llength $argv] % 2} {
-        puts stderr "usage: tclsh gomtra/switch_proof.tcl ?-sizes FILE? ?-predictions FILE? ?-out DIR? ?-switches {s3 s1}?"
+        puts stderr "usage: tclsh gomtra/switch_proof.tcl ?-sizes FILE? ?-predictions FILE? ?-out DIR? ?-switches {s3 s1 s2}?"
         exit 2
     }
     foreach {name value} $argv {

@@ -13,8 +13,8 @@ namespace eval gomtra {
 
 namespace eval gomtra::switches {
     variable required {block kit devices ota unit capacitors cmfb settle most switches drivers
-        known_misses}
-    variable levels {vss vdd vcmi vcmo vb3 rails}
+        input_common_mode known_misses}
+    variable levels {vss vdd vcmi vcmo vb3 vrefp vrefn rails summing}
     variable arrays {capacitors {cs cd ci} cmfb {cc cr}}
 
     # units that no switch moves, written to the sizes with the arrays
@@ -23,11 +23,17 @@ namespace eval gomtra::switches {
     # node voltages are sampled this finely over a range
     variable step 0.01
 
-    # handles by table and conductances by handle and voltage, read once
+    # the summing node's level is worked out to within this, in V
+    variable settled 1e-6
+
+    # handles by table, and conductances and released charges by handle and
+    # voltage, read once
     variable handles
     array set handles {}
     variable conductances
     array set conductances {}
+    variable charges
+    array set charges {}
 }
 
 # switch tables
@@ -215,6 +221,14 @@ proc gomtra::switches::check_input {path input} {
     if {![llength [entry $path $input {drivers phases}]]} {
         fail "$path: drivers phases names no phase"
     }
+    set common [dict get $input input_common_mode]
+    if {[catch {dict keys $common} keys] || $keys ne "spread"} {
+        fail "$path: input_common_mode must give exactly a spread, not '$common'"
+    }
+    set spread [dict get $common spread]
+    if {![string is double -strict $spread] || $spread < 0} {
+        fail "$path: input_common_mode spread must be a number not below zero, not '$spread'"
+    }
 
     set switches [dict get $input switches]
     if {[catch {dict size $switches} count] || $count == 0} {
@@ -273,9 +287,20 @@ proc gomtra::switches::check_input {path input} {
                         fail "$path: switch $name: $key must be a number not below zero, not '$value'"
                     }
                 }
+                reset {}
                 default {
-                    fail "$path: switch $name: unknown node key '$key', expected level, spread or spread_vdd"
+                    fail "$path: switch $name: unknown node key '$key', expected level, spread, spread_vdd or reset"
                 }
+            }
+        }
+        if {([dict get $node level] eq "summing") != [dict exists $node reset]} {
+            fail "$path: switch $name: a summing node, and only a summing node, names its reset switch"
+        }
+        if {[dict exists $node reset]} {
+            set reset [dict get $node reset]
+            if {![dict exists $switches $reset] || [catch {dict get $switches $reset node level} level]
+                    || $level ne "vcmi"} {
+                fail "$path: switch $name: reset '$reset' is not a switch to vcmi"
             }
         }
     }
@@ -345,6 +370,8 @@ proc gomtra::switches::context {input ota tables point} {
     dict set context vcmo [gomtra::ota::output_common_mode $ota $vdd]
     dict set context vss 0.0
     dict set context vdd $vdd
+    dict set context vrefp $vdd
+    dict set context vrefn 0.0
     at $point "the capacitors" {
         foreach array {capacitors cmfb} {
             set side [gomtra::mim_side [dict get $input $array unit] [dict get $input kit]]
@@ -368,15 +395,22 @@ proc gomtra::switches::moved {input context spec} {
     return $total
 }
 
-# The node's lowest and highest voltage at a point
-proc gomtra::switches::node_range {context spec} {
+# The node's lowest and highest voltage at a point. A summing node's ends
+# come from the charge balance, worked out beforehand and given as ends.
+proc gomtra::switches::node_range {context spec {ends {}}} {
     set node [dict get $spec node]
     set vdd [dict get $context vdd]
-    if {[dict get $node level] eq "rails"} {
-        set low 0.0
-        set high $vdd
-    } else {
-        set low [set high [dict get $context [dict get $node level]]]
+    switch [dict get $node level] {
+        rails {
+            set low 0.0
+            set high $vdd
+        }
+        summing {
+            lassign $ends low high
+        }
+        default {
+            set low [set high [dict get $context [dict get $node level]]]
+        }
     }
     set spread 0.0
     if {[dict exists $node spread]} {
@@ -391,6 +425,118 @@ proc gomtra::switches::node_range {context spec} {
         fail "node range [format %.4g $low] to [format %.4g $high] V is outside the rails, 0 to $vdd V"
     }
     list [expr {max(0.0, $low)}] [expr {min($vdd, $high)}]
+}
+
+# The charge in C that one finger leaves on each side when it opens with
+# its node at a voltage: half the gate charge, CGG integrated over the part
+# of the gate's swing where the gate is past the source. The rest of the
+# swing couples through the overlaps alone, and the sign check against a
+# transient (doc/switch_sizing.md) fits without it.
+proc gomtra::switches::released {input context type voltage} {
+    variable charges
+    set vdd [dict get $context vdd]
+    set handle [dict get $context $type]
+    if {$type eq "n"} {
+        set top [expr {$vdd - $voltage}]
+        set body $voltage
+    } else {
+        set top $voltage
+        set body [expr {$vdd - $voltage}]
+    }
+    set key [list [dict get $handle path] [format %.6f $voltage]]
+    if {[info exists charges($key)]} {
+        return $charges($key)
+    }
+    set top [expr {max(0.0, min($vdd, $top))}]
+    set body [expr {max(0.0, min($vdd, $body))}]
+
+    # trapezoids on the table's own gate voltages, the last one cut at top
+    set gates [list 0.0]
+    foreach gate [dict get $handle gates] {
+        if {$gate > 1e-9 && $gate < $top - 1e-9} {
+            lappend gates $gate
+        }
+    }
+    lappend gates $top
+    set integral 0.0
+    set previous {}
+    foreach gate $gates {
+        set value [gomtra::switch_look_up $handle CGG_W $gate $body]
+        if {$previous ne ""} {
+            lassign $previous last_gate last_value
+            set integral [expr {$integral + ($gate - $last_gate) * ($value + $last_value) / 2}]
+        }
+        set previous [list $gate $value]
+    }
+    set charges($key) [expr {[dict get $input unit w] * $integral / 2}]
+}
+
+# The released charge between voltages sampled every step, so the levels
+# of every candidate share the integrals
+proc gomtra::switches::released_near {input context type voltage} {
+    variable step
+    set below [expr {floor($voltage / $step + 1e-9) * $step}]
+    set share [expr {($voltage - $below) / $step}]
+    set low [released $input $context $type $below]
+    if {$share < 1e-9} {
+        return $low
+    }
+    set high [released $input $context $type [expr {$below + $step}]]
+    expr {$low + $share * ($high - $low)}
+}
+
+# The summing node's level late in phase 2 with the input's common mode at
+# common. Besides the charge balance of Cs and Cd, the reset switch leaves
+# electrons (NMOS) or holes (PMOS) on the bottom plate when it opens at
+# vcmi, and the summing node's own switch leaves half its charge on the
+# plate side, which the next reset takes away. That charge depends on the
+# level, so the level is iterated.
+proc gomtra::switches::summing_level {input context common counts reset_counts} {
+    variable settled
+    set vdd [dict get $context vdd]
+    set unit [dict get $context unit_capacitors]
+    set cs [expr {[dict get $input capacitors cs] * $unit}]
+    set cd [expr {[dict get $input capacitors cd] * $unit}]
+    set total [expr {$cs + $cd}]
+    set vcmi [dict get $context vcmi]
+    set vcmo [dict get $context vcmo]
+
+    lassign $reset_counts reset_n reset_p
+    set reset [expr {$reset_p * [released $input $context p $vcmi] - $reset_n * [released $input $context n $vcmi]}]
+    set base [expr {$vcmi + ($cs * ($vcmo - $common) + $cd * ($vdd / 2.0 - $vcmo) + $reset) / $total}]
+
+    lassign $counts n p
+    set level $base
+    for {set round 0} {$round < 200} {incr round} {
+        set clamped [expr {max(0.0, min($vdd, $level))}]
+        set own 0.0
+        if {$n} {
+            set own [expr {$own + $n * [released_near $input $context n $clamped]}]
+        }
+        if {$p} {
+            set own [expr {$own - $p * [released_near $input $context p $clamped]}]
+        }
+        set next [expr {$base + $own / $total}]
+        if {abs($next - $level) < $settled} {
+            return $next
+        }
+        set level $next
+    }
+    fail "the summing node's level does not settle with n $n p $p (last [format %.4f $level] V)"
+}
+
+# The summing node's lowest and highest level over the input's common-mode
+# range, VDD/2 +/- spread
+proc gomtra::switches::summing_ends {input context counts reset_counts} {
+    set vdd [dict get $context vdd]
+    set spread [dict get $input input_common_mode spread]
+    set lowest [expr {$vdd / 2.0 - $spread}]
+    set highest [expr {$vdd / 2.0 + $spread}]
+    if {$lowest < -1e-9 || $highest > $vdd + 1e-9} {
+        fail "input common mode [format %.4g $lowest] to [format %.4g $highest] V is outside the rails, 0 to $vdd V"
+    }
+    list [summing_level $input $context $highest $counts $reset_counts] \
+        [summing_level $input $context $lowest $counts $reset_counts]
 }
 
 # Conductance in S of one NMOS and one PMOS finger at a node voltage, with
@@ -412,15 +558,22 @@ proc gomtra::switches::conductance {input context voltage} {
     return $result
 }
 
-# A switch at every point: its capacitance and the finger conductances at
-# each sampled node voltage, as {point {capacitance {voltage gn gp ...}}}
-proc gomtra::switches::profile {input contexts points name spec} {
+# A switch at every point: its capacitance, the finger conductances at each
+# sampled node voltage and the node's range, as
+# {point {capacitance {voltage gn gp ...} low high}}. A summing node's range
+# depends on its own fingers, counts, and those of its reset switch.
+proc gomtra::switches::profile {input contexts points name spec {counts {0 0}} {reset_counts {0 0}}} {
     variable step
     set profile {}
+    set summing [expr {[dict get $spec node level] eq "summing"}]
     foreach point $points {
         set context [dict get $contexts [dict get $point name]]
         at $point $name {
-            lassign [node_range $context $spec] low high
+            set ends {}
+            if {$summing} {
+                set ends [summing_ends $input $context $counts $reset_counts]
+            }
+            lassign [node_range $context $spec $ends] low high
             set count [expr {max(1, int(ceil(($high - $low) / $step - 1e-9)))}]
             set samples {}
             for {set k 0} {$k <= $count} {incr k} {
@@ -430,7 +583,7 @@ proc gomtra::switches::profile {input contexts points name spec} {
                     break
                 }
             }
-            dict set profile [dict get $point name] [list [moved $input $context $spec] $samples]
+            dict set profile [dict get $point name] [list [moved $input $context $spec] $samples $low $high]
         }
     }
     return $profile
@@ -532,14 +685,18 @@ proc gomtra::switches::meets {profile n p limit} {
 
 # The cheapest switch that meets the rule: {n p missed}. With none up to
 # the most fingers, the largest allowed switch of least worst time constant
-# stands as a miss.
-proc gomtra::switches::choose {input profile spec} {
+# stands as a miss. Where the node's range depends on the candidate, remake
+# is a command that gives the candidate's profile from its n and p.
+proc gomtra::switches::choose {input profile spec {remake {}}} {
     set most [dict get $input most]
     set pmos [complemented $input $spec]
     set limit [limit $input $spec]
     for {set total 1} {$total <= 2 * $most} {incr total} {
         foreach candidate [candidates $total $most $pmos] {
             lassign $candidate n p
+            if {$remake ne ""} {
+                set profile [{*}$remake $n $p]
+            }
             if {[meets $profile $n $p $limit]} {
                 return [list $n $p 0]
             }
@@ -551,6 +708,9 @@ proc gomtra::switches::choose {input profile spec} {
     }
     set best {}
     foreach option $options {
+        if {$remake ne ""} {
+            set profile [{*}$remake {*}$option]
+        }
         set tau [lindex [worst $profile {*}$option] 2]
         if {$best eq "" || $tau < [lindex $best 1]} {
             set best [list $option $tau]
@@ -592,7 +752,8 @@ proc gomtra::switches::least_driver {resistances loads edge most} {
 }
 
 # Drivers: one inverter per complemented phase, loaded by the PMOS gates of
-# both sides, each gate at its on-state cgg
+# both sides, each gate at its on-state cgg. A phase whose switches took no
+# PMOS gets none.
 proc gomtra::switches::drivers {input contexts points chosen} {
     set edge [expr {[dict get $input drivers edge_ns] * 1e-9}]
     set most [dict get $input most]
@@ -606,6 +767,9 @@ proc gomtra::switches::drivers {input contexts points chosen} {
                     incr fingers [lindex [dict get $chosen $name] 1]
                 }
             }
+        }
+        if {!$fingers} {
+            continue
         }
         set loads {}
         set pull_down {}
@@ -631,7 +795,8 @@ proc gomtra::switches::drivers {input contexts points chosen} {
 }
 
 # The whole sizing: {levels switches drivers}, where switches holds each
-# switch's counts, miss flag, worst figures and per-point figures
+# switch's counts, miss flag, worst figures and per-point figures. Summing
+# nodes come last, because their range takes their reset switch's fingers.
 proc gomtra::switches::size {input tables points} {
     set ota [ota_design $input $tables]
     set contexts {}
@@ -643,18 +808,47 @@ proc gomtra::switches::size {input tables points} {
             dict set levels $name $level [dict get $contexts $name $level]
         }
     }
-    set switches {}
-    set chosen {}
+    set ordered {}
+    set later {}
     dict for {name spec} [dict get $input switches] {
-        set profile [profile $input $contexts $points $name $spec]
-        lassign [choose $input $profile $spec] n p missed
+        if {[dict get $spec node level] eq "summing"} {
+            lappend later $name
+        } else {
+            lappend ordered $name
+        }
+    }
+    set found {}
+    set chosen {}
+    foreach name [concat $ordered $later] {
+        set spec [dict get $input switches $name]
+        set remake {}
+        if {[dict get $spec node level] eq "summing"} {
+            set reset [dict get $chosen [dict get $spec node reset]]
+            set remake [list apply {{input contexts points name spec reset n p} {
+                gomtra::switches::profile $input $contexts $points $name $spec [list $n $p] $reset
+            }} $input $contexts $points $name $spec $reset]
+            set profile {}
+        } else {
+            set profile [profile $input $contexts $points $name $spec]
+        }
+        lassign [choose $input $profile $spec $remake] n p missed
+        if {$remake ne ""} {
+            set profile [{*}$remake $n $p]
+        }
         set figures {}
+        set ranges {}
         dict for {point entry} $profile {
             dict set figures $point [at_point $entry $n $p]
+            dict set ranges $point [lrange $entry 2 3]
         }
-        dict set switches $name [dict create n $n p $p missed $missed \
-            worst [worst $profile $n $p] figures $figures]
+        dict set found $name [dict create n $n p $p missed $missed \
+            worst [worst $profile $n $p] figures $figures ranges $ranges \
+            summing [expr {$remake ne ""}]]
         dict set chosen $name [list $n $p]
+    }
+    set switches {}
+    foreach name [dict keys [dict get $input switches]] {
+        dict set switches $name [dict get $found $name]
     }
     list $levels $switches [drivers $input $contexts $points $chosen]
 }
@@ -697,6 +891,11 @@ proc gomtra::switches::predictions_text {points levels switches drivers generato
             lappend lines "$name,$switch.r_ohm,[format %.6g $resistance]" \
                 "$name,$switch.tau_ns,[format %.6g [expr {$tau * 1e9}]]" \
                 "$name,$switch.node_v,[format %.6g $voltage]"
+            if {[dict get $entry summing]} {
+                lassign [dict get $entry ranges $name] low high
+                lappend lines "$name,$switch.node_low_v,[format %.6g $low]" \
+                    "$name,$switch.node_high_v,[format %.6g $high]"
+            }
         }
         dict for {phase entry} $drivers {
             set load [dict get $entry loads $name]
@@ -741,6 +940,11 @@ proc gomtra::switches::report {input switches drivers log} {
         }
     }
     set edge [dict get $input drivers edge_ns]
+    foreach phase [dict get $input drivers phases] {
+        if {![dict exists $drivers $phase]} {
+            puts $log "gomtra: $phase needs no driver, its switches took no PMOS"
+        }
+    }
     dict for {phase entry} $drivers {
         foreach {edge_name type} {fall n rise p} {
             lassign [dict get $entry $edge_name] point tau missed

@@ -447,7 +447,7 @@ foreach {name message} {
 test surgery-nets {nets by the OTA's ports, continuation joined} -body {
     set probe [probe]
     list [dict get $probe nets] [dict get $probe ports]
-} -result {{cm cm outp outp outn outn inp sumn inn sump} {vdd vss vinp vinn ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo}}
+} -result {{cm cm outp outp outn outn inp sumn inn sump} {vdd vss vinp vinn vrefp vrefn ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo}}
 
 test surgery-ratio {Cr over Cc by unit counts, either terminal order} -body {
     dict get [probe] ratio
@@ -455,7 +455,7 @@ test surgery-ratio {Cr over Cc by unit counts, either terminal order} -body {
 
 test surgery-copy {only the OTA's load gates move, to cm_gate} -body {
     split [string trim [dict get [probe] copy]] \n
-} -result {{.subckt integrator_cmprobe vdd vss vinp vinn ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo} {xota vdd vss sumn sump outp outn ibias vb1 vb2 cm_gate ota} {xcmfb vdd vss outp outn cm vcmo vb3 ph1 ph1b ph2 ph2b cmfb} {xcip sump outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=5} {xs2pn bp ph2e sump vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 m=2} {.ends integrator_cmprobe}}
+} -result {{.subckt integrator_cmprobe vdd vss vinp vinn vrefp vrefn ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo} {xota vdd vss sumn sump outp outn ibias vb1 vb2 cm_gate ota} {xcmfb vdd vss outp outn cm vcmo vb3 ph1 ph1b ph2 ph2b cmfb} {xcip sump outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=5} {xs2pn bp ph2e sump vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 m=2} {.ends integrator_cmprobe}}
 
 test surgery-nodes {bench names of ports and inner nets} -body {
     set ports [dict get [probe] ports]
@@ -519,7 +519,7 @@ test deck-ac {probe, pins and the held phase in the AC deck} -body {
         {Vph2e ph2e 0 {vdd}}
         {Vselp selp 0 {vdd}}
         {Vseln seln 0 0}
-        {Xdut vdd vss vinp vinn ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo integrator_cmprobe}
+        {Xdut vdd vss vinp vinn vdd vss ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo integrator_cmprobe}
         {.include copy.spice}
         {wrdata ac_voltage.txt v(xdut.cm) v(xdut.cm_gate)}
     } {expr {$wanted in $lines}}
@@ -534,7 +534,7 @@ test deck-tran {start switches, the step and the saved vectors in the settling d
         {Sstart_outn outn vcmo start 0 start_switch} \
         "Istep_outp 0 outp pulse(0 10e-6 $step 0.1n 0.1n 1e-9)" \
         "Istep_outn 0 outn pulse(0 10e-6 $step 0.1n 0.1n 1e-9)" \
-        {Xdut vdd vss vinp vinn ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo integrator} \
+        {Xdut vdd vss vinp vinn vdd vss ph1 ph1e ph2 ph2e selp seln outp outn ibias vb1 vb2 vb3 vcmi vcmo integrator} \
         {wrdata tran.txt v(outp) v(outn) v(xdut.sumn) v(xdut.sump) v(xdut.cm) v(vcmo)} \
     ] {expr {$wanted in $lines}}
 } -result {1 1 1 1 1 1 1}

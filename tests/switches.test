@@ -174,8 +174,16 @@ test share-over-one {a share above 1 fails} -body {
 } -match glob -result "2 {gomtra: */share_over.tcl: switch c1: share must be a number above 0 and at most 1, not '1.5'}"
 
 test least-nmos-only {an early phase without a driver takes no PMOS} -body {
-    gomtra::switches::complemented $design [dict get $design switches s1]
-} -result 0
+    set input $design
+    dict set input drivers phases {ph1 ph2 selp seln}
+    list [gomtra::switches::complemented $input [dict get $input switches s1]] \
+        [gomtra::switches::complemented $input [dict get $input switches s2]]
+} -result {0 0}
+
+test least-complemented {with their drivers the early phases may take PMOS} -body {
+    list [gomtra::switches::complemented $design [dict get $design switches s1]] \
+        [gomtra::switches::complemented $design [dict get $design switches s2]]
+} -result {1 1}
 
 # worst picks, both orders
 
@@ -215,6 +223,129 @@ test driver-miss {a driver that needs more than the most fingers is a miss} -bod
     gomtra::switches::least_driver {a 1000} {a 1e-13} 0.01e-9 8
 } -result {8 a 1.25e-11 1}
 
+# the summing node's range from the charge balance
+
+set point [gomtra::sizer::find_point [gomtra::grid] $cold]
+set context [gomtra::switches::context $design [gomtra::switches::ota_design $design $built] $built $point]
+set unit [dict get $context unit_capacitors]
+
+# Half the gate charge of one finger at a node voltage, by the midpoint rule
+# in 1 mV steps, apart from the sizer's own trapezoids
+proc by_hand {type voltage} {
+    set vdd [dict get $::context vdd]
+    set handle [dict get $::context $type]
+    if {$type eq "n"} {
+        lassign [list [expr {$vdd - $voltage}] $voltage] top body
+    } else {
+        lassign [list $voltage [expr {$vdd - $voltage}]] top body
+    }
+    set count [expr {int(ceil($top / 0.001))}]
+    set sum 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set gate [expr {$top * ($k + 0.5) / $count}]
+        set sum [expr {$sum + [gomtra::switch_look_up $handle CGG_W $gate $body] * $top / $count}]
+    }
+    expr {5.0 * $sum / 2}
+}
+
+test summing-balance {no switch charge: vcmi +/- half the input's 0.3 V, as Cs = Cd} -body {
+    lassign [gomtra::switches::summing_ends $design $context {0 0} {0 0}] low high
+    set vcmi [dict get $context vcmi]
+    list [near $low [expr {$vcmi - 0.15}] 1e-9] [near $high [expr {$vcmi + 0.15}] 1e-9]
+} -result {1 1}
+
+test summing-hand {s1 of 3 NMOS fingers and s2 of 5 NMOS and 3 PMOS fingers at the cold point, by hand} -body {
+    set vcmi [dict get $context vcmi]
+    set total [expr {2 * $unit}]
+    set reset [expr {-3 * [by_hand n $vcmi] / $total}]
+    set result {}
+    foreach end [gomtra::switches::summing_ends $design $context {5 3} {3 0}] sign {-1 1} {
+        set balance [expr {$vcmi + $sign * 0.15 + $reset}]
+        set own [expr {(5 * [by_hand n $end] - 3 * [by_hand p $end]) / $total}]
+        lappend result [near $end [expr {$balance + $own}] 2e-4]
+    }
+    set result
+} -result {1 1}
+
+test summing-hand-figures {the ends of that case in volts} -body {
+    lmap end [gomtra::switches::summing_ends $design $context {5 3} {3 0}] {format %.3f $end}
+} -result {1.386 1.670}
+
+test summing-released {the sizer's trapezoids against the midpoint rule, both devices} -body {
+    lmap {type voltage} {n 1.2 n 1.7 p 1.2 p 1.7} {
+        near [gomtra::switches::released $design $context $type $voltage] [by_hand $type $voltage] \
+            [expr {2e-3 * [by_hand $type $voltage]}]
+    }
+} -result {1 1 1 1}
+
+test summing-signs {NMOS fingers of s2 lift the level, PMOS fingers lower it; the reset does the reverse} -body {
+    set level [lindex [gomtra::switches::summing_ends $design $context {0 0} {0 0}] 1]
+    lmap {counts reset} {{2 0} {0 0} {0 2} {0 0} {0 0} {2 0} {0 0} {0 2}} {
+        expr {[lindex [gomtra::switches::summing_ends $design $context $counts $reset] 1] > $level}
+    }
+} -result {1 0 0 1}
+
+test summing-wider {a wider NMOS-only s2 lifts the high end further} -body {
+    expr {[lindex [gomtra::switches::summing_ends $design $context {8 0} {3 0}] 1]
+        > [lindex [gomtra::switches::summing_ends $design $context {4 0} {3 0}] 1]}
+} -result 1
+
+test summing-spread-edge {an input common mode spread to the rails is inside, 1 mV more is not} -body {
+    set input $design
+    dict set input input_common_mode spread 1.5
+    set inside [llength [gomtra::switches::summing_ends $input $context {0 0} {0 0}]]
+    dict set input input_common_mode spread 1.501
+    list $inside [catch {gomtra::switches::summing_ends $input $context {0 0} {0 0}} message] $message
+} -result {2 1 {input common mode -0.001 to 3.001 V is outside the rails, 0 to 3.0 V}}
+
+test summing-choice {s2 takes a transmission gate with the ph2e driver, NMOS alone without it} -body {
+    set input $design
+    set profiles [list apply {{input name n p} {
+        set point [gomtra::sizer::find_point [gomtra::grid] $::cold]
+        gomtra::switches::profile $input [dict create $::cold $::context] [list $point] $name \
+            [dict get $input switches $name] [list $n $p] {3 0}
+    }}]
+    set with [gomtra::switches::choose $input {} [dict get $input switches s2] [list {*}$profiles $input s2]]
+    dict set input drivers phases {ph1 ph2 selp seln}
+    set without [gomtra::switches::choose $input {} [dict get $input switches s2] [list {*}$profiles $input s2]]
+    list $with [lindex $without 1]
+} -result {{5 3 0} 0}
+
+test input-cm-just-inside {a spread of zero is a range of one point} -body {
+    lassign [switches [input cm_zero switches_cm_zero.tcl]] status stdout stderr
+    list $status $stderr
+} -result {0 {}}
+
+test input-cm-just-past {a spread 1 mV below zero fails} -body {
+    lassign [switches [input cm_negative switches_cm_negative.tcl]] status stdout stderr
+    list $status $stderr
+} -match glob -result "2 {gomtra: */cm_negative.tcl: input_common_mode spread must be a number not below zero, not '-0.001'}"
+
+test input-cm-missing {an input without the common-mode range fails} -body {
+    lassign [switches [input cm_missing switches_cm_missing.tcl]] status stdout stderr
+    list $status $stderr
+} -match glob -result "2 {gomtra: */cm_missing.tcl: the sizing input sets no 'input_common_mode'}"
+
+test input-cm-garbled {a spread that is not a number fails} -body {
+    lassign [switches [input cm_garbled switches_cm_garbled.tcl]] status stdout stderr
+    list $status $stderr
+} -match glob -result "2 {gomtra: */cm_garbled.tcl: input_common_mode spread must be a number not below zero, not 'O.3'}"
+
+test input-cm-bare {a bare number in place of the spread fails} -body {
+    lassign [switches [input cm_bare switches_cm_bare.tcl]] status stdout stderr
+    list $status $stderr
+} -match glob -result "2 {gomtra: */cm_bare.tcl: input_common_mode must give exactly a spread, not '0.3'}"
+
+test summing-no-reset {a summing node without its reset switch fails} -body {
+    lassign [switches [input no_reset switches_no_reset.tcl]] status stdout stderr
+    list $status $stderr
+} -match glob -result "2 {gomtra: */no_reset.tcl: switch s2: a summing node, and only a summing node, names its reset switch}"
+
+test summing-wrong-reset {a reset switch that does not go to vcmi fails} -body {
+    lassign [switches [input wrong_reset switches_wrong_reset.tcl]] status stdout stderr
+    list $status $stderr
+} -match glob -result "2 {gomtra: */wrong_reset.tcl: switch s2: reset 's4' is not a switch to vcmi}"
+
 # the command line: outputs, misses and errors, one line each
 
 test outputs {the sizes and predictions at the cold point} -body {
@@ -225,8 +356,11 @@ test outputs {the sizes and predictions at the cold point} -body {
     list $status [lindex [split $sizes \n] 0] [regexp {s3  \{n 1 p 3\}} $sizes] \
         [regexp {set capacitors \{unit 2.5e-13 side 11.03 cs 1 cd 1 ci 5 decouple 8\}} $sizes] \
         [lindex $predictions 1] [llength [lsearch -all $predictions "$cold,bound.s3.node_v,*"]] \
-        [llength [regexp -all -line "^gomtra: s3 n 1 p 3 .* bound at $cold$" $stdout]]
-} -match glob -result [list 0 "# generated by gomtra/gomtra.tcl from */cold.tcl" 1 1 point,figure,value 1 1]
+        [llength [regexp -all -line "^gomtra: s3 n 1 p 3 .* bound at $cold$" $stdout]] \
+        [lsearch -all -inline $predictions "$cold,s2.node_*_v,*"] [regexp {ph1e} $sizes] \
+        [regexp -line {^gomtra: ph1e needs no driver, its switches took no PMOS$} $stdout]
+} -match glob -result [list 0 "# generated by gomtra/gomtra.tcl from */cold.tcl" 1 1 point,figure,value 1 1 \
+    [list "$cold,s2.node_low_v,1.3859" "$cold,s2.node_high_v,1.66972"] 0 1]
 
 test miss-unknown {s2 over a wide range misses at the cold point and is not a known miss} -body {
     set path [input unknown_miss switches_s2_wide.tcl]
@@ -271,7 +405,7 @@ test error-garbled-table {a switch table with a garbled row} -body {
 test error-garbled-level {a node level that does not exist} -body {
     lassign [switches [input garbled_level switches_garbled_level.tcl]] status stdout stderr
     list $status $stderr
-} -match glob -result "2 {gomtra: */garbled_level.tcl: switch s1: level 'vcmx' is not one of vss, vdd, vcmi, vcmo, vb3, rails}"
+} -match glob -result "2 {gomtra: */garbled_level.tcl: switch s1: level 'vcmx' is not one of vss, vdd, vcmi, vcmo, vb3, vrefp, vrefn, rails, summing}"
 
 test error-garbled-spread {a spread that is not a number} -body {
     lassign [switches [input garbled_spread switches_garbled_spread.tcl]] status stdout stderr

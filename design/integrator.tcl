@@ -26,7 +26,8 @@ set settle {max_ns 30 share 0.02}
 # most fingers of one device in a switch or a driver
 set most 16
 
-# One inverter per complemented phase. Its edge time constant is the
+# Phases that may have an inverter for their complement. A phase gets one
+# only where a switch on it takes a PMOS. Its edge time constant is the
 # on-resistance at full gate drive times the PMOS gates it drives.
 set drivers {phases {ph1 ph1e ph2 ph2e selp seln} edge_ns 0.15}
 

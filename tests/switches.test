@@ -311,6 +311,18 @@ test summing-choice {s2 takes a transmission gate with the ph2e driver, NMOS alo
     list $with [lindex $without 1]
 } -result {{5 3 0} 0}
 
+test reset-choice {s1 over vcmi + 0.15 V takes PMOS fingers with the ph1e driver, NMOS alone without it} -body {
+    set point [gomtra::sizer::find_point [gomtra::grid] $cold]
+    set spec [dict get $design switches s1]
+    dict set spec node spread 0.15
+    set profile [gomtra::switches::profile $design [dict create $cold $context] [list $point] s1 $spec]
+    set with [gomtra::switches::choose $design $profile $spec]
+    set input $design
+    dict set input drivers phases {ph1 ph2 ph2e selp seln}
+    set without [gomtra::switches::choose $input $profile $spec]
+    list [expr {[lindex $with 0] > 0 && [lindex $with 1] > 0}] [lindex $with 2] [lindex $without 1]
+} -result {1 0 0}
+
 test input-cm-just-inside {a spread of zero is a range of one point} -body {
     lassign [switches [input cm_zero switches_cm_zero.tcl]] status stdout stderr
     list $status $stderr

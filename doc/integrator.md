@@ -20,7 +20,8 @@ the cell holds no ideal element. The netlists are written by
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 5.5 V |
-| vinp, vinn | input | differential input, common mode VDD/2, full scale +/-VDD differential |
+| vinp, vinn | input | differential input, common mode VDD/2 +/- 0.3 V, full scale +/-VDD differential |
+| vrefp, vrefn | input | DAC references, tied to vdd and vss by default |
 | ph1, ph1e, ph2, ph2e | input | logic-level phases, 0 to VDD |
 | selp, seln | input | DAC selects, high only inside phase 2 |
 | outp, outn | output | integrator outputs, common mode at vcmo |
@@ -40,33 +41,38 @@ its own VSG.
 In phase 1 the input is sampled on Cs, whose other plate is held at vcmi,
 and the DAC capacitor Cd is reset to vcmo. In phase 2 both capacitors are
 switched onto the summing node. Cs moves its input plate from the input to
-vcmo, and Cd moves its plate from vcmo to vdd or vss, as the selects say.
+vcmo, and Cd moves its plate from vcmo to vrefp or vrefn, as the selects
+say.
 The charge goes into Ci, so each phase 2 changes the differential output by
 
     (Cs vin - Cd (Rp - Rn)) / Ci
 
-where Rp and Rn are the rails on the two sides' Cd. With selp high, the p
-side goes to vdd and the n side to vss, so the output moves down by
-Cd VDD / Ci. Cs = Cd = 0.25 pF and Ci = 1.25 pF per side, so full scale is
-+/-VDD differential at the input and one step of the DAC is 0.2 VDD at the
-output.
+where Rp and Rn are the references on the two sides' Cd. With selp high,
+the p side goes to vrefp and the n side to vrefn, so the output moves down
+by Cd (vrefp - vrefn) / Ci, which is Cd VDD / Ci with the pins on the rails.
+Cs = Cd = 0.25 pF and Ci = 1.25 pF per side, so full scale is +/-VDD
+differential at the input and one step of the DAC is 0.2 VDD at the output.
+The references have their own pins so that a user can decouple them and the
+benches can ripple the supply and the reference apart. The bodies of the
+switches on them stay on vdd and vss.
 
 | Switch | Phase | Between | Device |
 |---|---|---|---|
-| s1 | ph1e | shared bottom plate of Cs and Cd, vcmi | NMOS |
-| s2 | ph2e | shared bottom plate, summing node | NMOS |
+| s1 | ph1e | shared bottom plate of Cs and Cd, vcmi | chosen by Gomtra |
+| s2 | ph2e | shared bottom plate, summing node | chosen by Gomtra |
 | s3 | ph1 | Cs, input | transmission gate |
 | s4 | ph2 | Cs, vcmo | chosen by Gomtra |
 | s5 | ph1 | Cd, vcmo | chosen by Gomtra |
-| s6 | selp on side p, seln on side n | Cd, vdd | PMOS |
-| s7 | seln on side p, selp on side n | Cd, vss | NMOS |
+| s6 | selp on side p, seln on side n | Cd, vrefp | PMOS |
+| s7 | seln on side p, selp on side n | Cd, vrefn | NMOS |
 | c1, c2 | ph1 | Cr, vcmo and vb3 | chosen by Gomtra |
 | c3, c4 | ph2 | Cr, output and load gates | chosen by Gomtra |
 
-Cs and Cd share their bottom plate on each side, so two NMOS switches serve
+Cs and Cd share their bottom plate on each side, so two switches serve
 both capacitors. Bottom-plate sampling opens s1 with ph1e, 1 ns before the
 input switch opens, so the sampled charge does not depend on the input
-switch's charge injection.
+switch's charge injection. Gomtra made s1 three NMOS fingers and s2 a
+transmission gate of five NMOS and three PMOS fingers (`doc/switch_sizing.md`).
 
 ### Common-mode levels
 
@@ -77,12 +83,24 @@ at
 
     vcmi + (Cs (vcmo - vin_cm) + Cd (VDD/2 - vcmo)) / (Cs + Cd)
 
-because the DAC's two rails average VDD/2. With Cs = Cd and the input's
-common mode at VDD/2, the two terms cancel and the summing nodes sit at vcmi
-at every supply. An input common mode that is off by d moves them by d/2.
-A reference at vcmi for Cs alone would put them at 2 vcmi - VDD/2, below
-ground at 5.5 V, and shorting the two Cs plates in phase 2 instead of a
-reference would leave their common mode with nothing to restore it.
+because the DAC's two references average VDD/2 with the pins on the rails.
+With Cs = Cd and the input's common mode at VDD/2, the two terms cancel and
+the summing nodes sit at vcmi at every supply. An input common mode that is
+off by d moves them by d/2, so the stated range of VDD/2 +/- 0.3 V moves them
+by +/-0.15 V. A reference at vcmi for Cs alone would put them at
+2 vcmi - VDD/2, below ground at 5.5 V, and shorting the two Cs plates in
+phase 2 instead of a reference would leave their common mode with nothing
+to restore it.
+
+The bottom-plate switches add their own charge each cycle. s1 leaves half
+its channel on the bottom plate when it opens, and s2 takes its channel
+from the summing node when it closes and leaves half of it on the plate side
+when it opens, where the next phase 1 resets it. NMOS fingers of s2 lift the
+level and PMOS fingers lower it, and s1 acts the other way. With the
+committed sizes Gomtra puts the summing nodes between 1.386 and 1.670 V at
+ss_cold_low, -40 C, 3.0 V (vcmi 1.527 V), and a scratch transient read
+1.390 to 1.392 V and 1.671 to 1.673 V there (`doc/switch_sizing.md` names
+the run).
 
 The plates meet vcmo at 1.75 V at 3.0 V, where an NMOS switch barely
 conducts (55 kohm for one 5/0.5 um finger at ss, -40 C) and a PMOS gives
@@ -94,10 +112,12 @@ the device from these curves over the whole grid.
 ### Drivers and phase timing
 
 The NMOS gates take the phases from the pins, and one inverter per phase
-(ph1, ph2, selp, seln) makes the complement for the PMOS gates. Four
-inverters serve all the switches, so the transient cost stays with the
-switches themselves. The inverters are sized by Gomtra for an edge time
-constant of 0.15 ns into the PMOS gates they drive.
+(ph1, ph2, ph2e, selp, seln) makes the complement for the PMOS gates, named
+after the phase with a b (ph2eb). Five inverters serve all the switches, so
+the transient cost stays with the switches themselves. The inverters are
+sized by Gomtra for an edge time constant of 0.15 ns into the PMOS gates
+they drive. ph1e gets an inverter only if Gomtra gives s1 PMOS fingers, and
+today it does not.
 
 The phases at the pins are those of `benches/phases.inc`, which the clock
 generator and the DAC control will have to give:
@@ -171,16 +191,19 @@ and DAC control from `benches/int_loop.inc` as ideal bench elements.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
-| int_settle | 30 ns at most | 26.99 ns | ss, 125 C, 5.5 V |
-| int_vsum_min | 0 V at least | 0.068 V | sf_hot_high, 125 C, 5.5 V |
-| int_vsum_room | 0 V at least | 0.230 V | fs_cold_low, -40 C, 3.0 V |
-| cm_pm | 45 degrees at least | 90.9 degrees | ss, -40 C, 3.0 V |
+| int_settle | 30 ns at most | 20.21 ns | ss_cold_low, 125 C, 5.5 V |
+| int_vsum_min | 0 V at least | 0.262 V | sf_hot_high, 125 C, 5.5 V |
+| int_vsum_room | 0 V at least | 0.805 V | fs_cold_low, -40 C, 3.0 V |
+| cm_pm | 45 degrees at least | 93.0 degrees | sf_hot_high, -40 C, 3.0 V |
 | int_rise_lead | 0 ns at least | 0.5 ns | every point |
 | int_fall_lead | 0 ns at least | 1.0 ns | every point |
-| int_gap | 2 ns at least | 2.25 ns | sf_hot_high, 125 C, 3.0 V |
+| int_gap | 2 ns at least | 2.24 ns | sf_hot_high, 125 C, 3.0 V |
 
-The figures are from `make integrator` at a2e9f7f, 42 points, 3.5 minutes
-on 8 cores (23.0 core-minutes).
+The figures are from `make integrator JOBS=2` at 8e5c7c4, 42 points, 11.0
+minutes on 2 cores (20.8 core-minutes). The benches still hold the input's
+common mode at VDD/2 (int_vsum) and at vcmo (int_settle), not at the ends of
+its range. int_edges reads the pins and the drivers of ph1, ph2, selp and
+seln, not the ph2e driver, so the PMOS fingers of s2 are not in its leads.
 
 ### Plates past the rails
 

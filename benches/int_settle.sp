@@ -8,8 +8,8 @@ Integrator settling of its largest step and of the DAC reversing it, at both end
 * Four pre-roll cycles at no differential input with the DAC alternating,
 * as the loop idles, leave the output at balance. Then the input steps to
 * +0.707 VDD differential: in cycle 4 seln adds the DAC's step to the
-* input's (0.341 VDD with Cs/Ci = 0.2, the top of the loop's range), and in
-* cycle 5 selp reverses it while the input pushes on. The run ends with
+* input's (1.707 VDD Cs/Ci, the top of the loop's range), and in cycle 5
+* selp reverses it while the input pushes on. The run ends with
 * the phase 1 after the reversal, where the outputs hold.
 .param cm_end=-0.3
 .param vin_cm={vdd / 2 + cm_end}

@@ -11,7 +11,7 @@ set switches {
     c1  {n 0 p 1}
     c2  {n 0 p 1}
     c3  {n 1 p 1}
-    c4  {n 0 p 2}
+    c4  {n 0 p 1}
 }
 set drivers {
     ph1  {n 1 p 2}
@@ -20,5 +20,5 @@ set drivers {
     selp {n 1 p 1}
     seln {n 1 p 1}
 }
-set capacitors {unit 2.5e-13 side 11.03 cs 1 cd 1 ci 5 decouple 8}
+set capacitors {unit 2.5e-13 side 11.03 cs 1 cd 1 ci 7 decouple 8}
 set cmfb {unit 2.5e-14 side 3.39 cc 2 cr 4}

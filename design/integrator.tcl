@@ -13,10 +13,13 @@ set ota {input design/ota.tcl sizes cells/ota_sizes.tcl}
 set unit {w 5 l 0.5}
 
 # unit MIM cells and their counts per side; decouple is each common-mode
-# reference's own capacitor to vss. Cr is twice Cc, not a tenth of it: the
+# reference's own capacitor to vss. Ci is seven units, Cs/Ci = 1/7: the
+# loop's largest differential output, 0.244 VDD, then stays 0.048 VDD a side
+# inside the 0.3414 VDD that the OTA's swing rows check, which leaves room
+# for the output common mode and the reversal. Cr is twice Cc, not a tenth of it: the
 # charge its switches leave on it offsets the output common mode by about
 # that charge over Cr, 100 to 300 mV with one 25 fF unit at 5.5 V.
-set capacitors {unit 0.25e-12 cs 1 cd 1 ci 5 decouple 8}
+set capacitors {unit 0.25e-12 cs 1 cd 1 ci 7 decouple 8}
 set cmfb {unit 25e-15 cc 2 cr 4}
 
 # each switch's worst on-resistance times the capacitance it moves, at most
@@ -41,8 +44,10 @@ set input_common_mode {spread 0.3}
 # balance and the charge that s2 and the reset switch s1 leave each cycle.
 # The DAC's reference pins are tied to the rails by default. c3 spans half
 # the 0.341 VDD differential swing. Cr has the whole phase to settle, and a
-# smaller switch leaves less charge on it, so c1 to c4 take a tenth of the
-# settling row.
+# smaller switch leaves less charge on it, so c1 to c3 take a tenth of the
+# settling row. c4 takes a fifth: the charge it leaves on the load gates each
+# cycle reaches the output common mode as that charge over Cc, about 0.1 V
+# at 5.5 V, cold, with two fingers.
 set switches {
     s1 {phase ph1e moves {cs cd} node {level vcmi}}
     s2 {phase ph2e moves {cs cd} node {level summing reset s1}}
@@ -54,7 +59,7 @@ set switches {
     c1 {phase ph1 moves cr node {level vcmo} share 0.1}
     c2 {phase ph1 moves cr node {level vb3} share 0.1}
     c3 {phase ph2 moves cr node {level vcmo spread_vdd 0.1705} share 0.1}
-    c4 {phase ph2 moves cr node {level vb3 spread 0.1} share 0.1}
+    c4 {phase ph2 moves cr node {level vb3 spread 0.1} share 0.2}
 }
 
 # switches and drivers allowed to stand unmet, each with its pending row

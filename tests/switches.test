@@ -366,7 +366,7 @@ test outputs {the sizes and predictions at the cold point} -body {
     set sizes [output $path integrator_sizes.tcl]
     set predictions [split [output $path integrator_predictions.csv] \n]
     list $status [lindex [split $sizes \n] 0] [regexp {s3  \{n 1 p 3\}} $sizes] \
-        [regexp {set capacitors \{unit 2.5e-13 side 11.03 cs 1 cd 1 ci 5 decouple 8\}} $sizes] \
+        [regexp {set capacitors \{unit 2.5e-13 side 11.03 cs 1 cd 1 ci 7 decouple 8\}} $sizes] \
         [lindex $predictions 1] [llength [lsearch -all $predictions "$cold,bound.s3.node_v,*"]] \
         [llength [regexp -all -line "^gomtra: s3 n 1 p 3 .* bound at $cold$" $stdout]] \
         [lsearch -all -inline $predictions "$cold,s2.node_*_v,*"] [regexp {ph1e} $sizes] \

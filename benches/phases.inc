@@ -7,10 +7,10 @@
 * next one's first, so that 2 ns remain after the drivers' inverter.
 *
 * The DAC control raises selp or seln inside the window dacwin, which opens
-* 3 ns after ph2 and closes with it. At 5.5 V, Cs and Cd stepping together
+* 2.5 ns after ph2 and closes with it. At 5.5 V, Cs and Cd stepping together
 * would take the summing node below ground before the OTA can slew. A longer
 * lag lets the output run ahead with Cs's charge when the DAC reverses it.
-.param period = {1 / 12.8meg} edge = 0.5n gap = 2.5n lead = 0.5n lag = 1n dac_lag = 3n
+.param period = {1 / 12.8meg} edge = 0.5n gap = 2.5n lead = 0.5n lag = 1n dac_lag = 2.5n
 .param early_high = {period / 2 - gap - lag}
 .param early_width = {early_high - edge}
 .param main_width = {early_high + lag - lead - edge}

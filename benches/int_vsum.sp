@@ -6,8 +6,9 @@ Integrator summing-node and bottom-plate excursions at the largest input, at bot
 .include int_phases.inc
 .include int_loop.inc
 
-* DC input at -3 dBFS, 0.707 VDD differential, of either sign, at either
-* end of the input common-mode range
+* DC input at -3 dBFS, 0.707 VDD differential, positive at the low end of
+* the input common-mode range and negative at the high end. The cell is the
+* same with its sides swapped, so the two runs hold both signs at both ends.
 .param side=1 cm_end=-0.3
 Vinp vinp 0 {vdd / 2 + cm_end + side * 0.3535 * vdd}
 Vinn vinn 0 {vdd / 2 + cm_end - side * 0.3535 * vdd}
@@ -23,13 +24,15 @@ Vinn vinn 0 {vdd / 2 + cm_end - side * 0.3535 * vdd}
 let tres = 0.5n
 set vsum_runs = ( )
 foreach side 1 -1
-  foreach end -0.3 0.3
-    alterparam side=$side
-    alterparam cm_end=$end
-    reset
-    tran 0.1n $&tstop 0 $&tres
-    set vsum_runs = ( $vsum_runs $curplot )
+  alterparam side=$side
+  if $side > 0
+    alterparam cm_end=-0.3
+  else
+    alterparam cm_end=0.3
   end
+  reset
+  tran 0.1n $&tstop 0 $&tres
+  set vsum_runs = ( $vsum_runs $curplot )
 end
 .endc
 .include vsum.inc

@@ -336,8 +336,10 @@ Fourth review
 
 The fourth review ran the tables, the sizer and the integrator against
 requirement sets the sizer had not seen and against second simulations.
-The sizer's half of its findings is entered here; the integrator's half
-(R4-4's integrator rows, R4-5 to R4-8) comes with the integrator's repair.
+The sizer's half of its findings came first; the integrator's half (R4-4's
+integrator rows, R4-5 to R4-8 and R4-15) came with the integrator's repair.
+The integrator's figures below are from ``make integrator JOBS=8`` and
+``make integrator-faults JOBS=8`` at 6699f55, 42 points on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -420,9 +422,93 @@ The sizer's half of its findings is entered here; the integrator's half
        step bench runs it out from balance and back after the locked 1 V
        step, in the same run, with the mirror fed 90 % by ``alterparam``.
        The tail grows from 131 to 200 uA. The halved-tail fault now aims
-       at this row.
+       at this row. In the integrator, int_settle integrates the loop's
+       largest step, (Cs/Ci)(1.707 VDD) = 0.244 VDD with Ci at seven
+       units, with input and DAC adding in one phase 2 and the DAC
+       reversing it in the next, at 90 % of every bias current
+       (``alterparam`` on ibias_share and replica_share), with the
+       comparator's input and the wiring (100 fF a side) beside the CMFB,
+       at both ends of the input common mode.
      - Row ota_settle_real over the grid on the extracted OTA (25.56 ns at
        ss, 125 C, 5.5 V); the fault tail_halved fails it with 44.13 ns
-       (``signoff run`` in the CI run of this landing).
-       The integrator's own rows take the real step with the integrator's
-       repair.
+       (``signoff run`` in the CI run of the sizer's landing). Row
+       int_settle: 25.18 ns at ss_cold_low, 125 C, 5.5 V, low end of the
+       input common mode, adding step (the reversal 16.08 ns there). Tests
+       steps-known, steps-high-slower, steps-low-slower and steps-band-*
+       in ``tests/benches.test``.
+   * - R4-5
+     - s2, a single NMOS near vcmi, reads 0.79 to 16.5 kohm between 1.50
+       and 1.70 V at fs, -40 C, 3.0 V; the summing node's level follows the
+       input's common mode and the switches' own charge.
+     - high
+     - s2 is a transmission gate (five NMOS and three PMOS fingers, with
+       an inverter on ph2e), sized by Gomtra over the summing node's range,
+       which it works out from the charge balance over the input common
+       mode, VDD/2 +/- 0.3 V, and the charge s1 and s2 leave each cycle
+       (``doc/switch_sizing.md``). A lower vcmi was the option without a
+       device; it needs 130 mV at fs, -40 C, which takes the tail under its
+       margin. s1 stays three NMOS fingers at vcmi. int_settle and int_vsum
+       run both ends of the input common mode.
+     - s2's worst on-resistance 1243 ohm at fs_cold_low, -40 C, 3.0 V
+       (``make sizes``); int_settle and int_vsum over the grid (figures
+       under R4-4 and R4-7). The summing node's predicted level against a
+       scratch transient within 7 mV (``doc/switch_sizing.md``). Tests of
+       the range and the transmission-gate choice in
+       ``tests/switches.test``.
+   * - R4-6
+     - The DAC switched Cd to vdd and vss, so no bench could ripple the
+       supply and the reference apart.
+     - medium
+     - The integrator has the pins vrefp and vrefn; s6 and s7 switch Cd to
+       them, with their bodies on vdd and vss. Every bench ties them to
+       the rails.
+     - Netlist tests ports and reference-switches in
+       ``tests/integrator_netlist.test``. sdm_psrr, which ripples them
+       apart, comes with the modulator (``sdm:spec:*`` in
+       ``signoff/pending``).
+   * - R4-7
+     - When the DAC reversed the input's step, the 4 ns DAC lag let the
+       output run to 0.557 VDD differential at 3.0 V, and the CMFB's
+       common mode sat above vcmo, where the OTA's swing rows check
+       0.341 VDD with an ideal common mode.
+     - high
+     - Ci is seven units (Cs/Ci = 1/7), so the loop's largest output is
+       0.244 VDD and 0.048 VDD a side stays for the common mode and the
+       reversal. The DAC window opens 2.5 ns after ph2, not 4. c4, which
+       joins Cr to the load gates, is one finger: its charge on the gates
+       reached the output common mode as that charge over Cc and took it
+       0.35 V down in phase 1 at fs, -40 C, 5.5 V. The row int_swing_room
+       holds each output inside vcmo +/- 0.1707 VDD, common mode included,
+       in both phases and up to the reversal's DAC edge.
+     - Row int_swing_room: 0.035 V at ff_hot_low, -40 C, 3.0 V, low end
+       of the input common mode. The attempts on the way are in
+       ``doc/integrator.md``. Tests steps-room-* and steps-*-kick-* in
+       ``tests/benches.test``.
+   * - R4-8
+     - int_rise_lead read the edges at half the supply, where s1 conducts
+       only at ph1e = 2.69 V at ss, -40 C, 3.0 V.
+     - medium
+     - int_edges carries a copy of every switch (``benches/int_monitors.inc``,
+       written from the sizes) and reads each on and off where its
+       channel current passes 20 kohm, at the ends of its node's range.
+       The clock generator's timing row takes the lead it measures.
+     - Rows int_rise_lead 0.199 ns and int_fall_lead 0.752 ns at
+       fs_cold_low, -40 C, 3.0 V, int_gap 2.162 ns at sf_hot_high, 125 C,
+       5.5 V. Tests edges-* in ``tests/benches.test`` and
+       ``tests/int_monitors.test``.
+   * - R4-15
+     - Random mutants of the sizes: Ci cut to three units and Cr cut to
+       one passed every row, and cmfb_loop's common-mode offset had no
+       row.
+     - high
+     - The row cm_offset holds cmfb_loop's offset within 0.048 VDD, the
+       room that Ci leaves a side (R4-7). Ci and Cr cut are planted
+       faults on the sizes, run on the schematic by ``make
+       integrator-faults`` from ``[[fault]]`` entries in
+       ``signoff/integrator.toml``.
+     - Row cm_offset: 0.019 VDD at ff_hot_low, 125 C, 3.0 V. Faults
+       ci_cut (int_swing_room -0.843 V at fs_cold_low, -40 C, 5.5 V, 42
+       points missed) and cr_cut (int_swing_room -0.096 V at the same point, 11 points
+       missed). cm_offset does not see the Cr
+       cut (0.024 VDD at most where it measures). Tests in
+       ``tests/integrator_faults.test``.

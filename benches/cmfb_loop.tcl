@@ -855,6 +855,20 @@ proc cmfb_loop::run {folder deck} {
     return $text
 }
 
+# the held outputs' common mode less vcmo, in mV and as a share of VDD
+proc cmfb_loop::offset {levels vdd} {
+    foreach name {outp outn vcmo} {
+        if {![dict exists $levels $name] || ![string is double -strict [dict get $levels $name]]} {
+            fail "no level of $name to take the common-mode offset from"
+        }
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        fail "the supply '$vdd' is not a positive number"
+    }
+    set volts [expr {([dict get $levels outp] + [dict get $levels outn]) / 2 - [dict get $levels vcmo]}]
+    list [expr {$volts * 1e3}] [expr {$volts / $vdd}]
+}
+
 proc cmfb_loop::main {} {
     variable root
     variable period
@@ -903,7 +917,7 @@ proc cmfb_loop::main {} {
     set gain [gain_at $frequencies $decibels $corner]
 
     set ugf [dict get $figures ugf]
-    set offset [expr {(([dict get $levels outp] + [dict get $levels outn]) / 2 - [dict get $levels vcmo]) * 1e3}]
+    lassign [offset $levels $vdd] offset share
     set summary {}
     foreach {name value} [dict merge $levels [dict create refresh_corner_hz $corner]] {
         lappend summary "$name [format %.10g $value]"
@@ -919,7 +933,7 @@ proc cmfb_loop::main {} {
     puts "cm_step_tau_ns = [format %.3f [expr {$tau * 1e9}]]"
     puts "cm_tau_ratio = [format %.3f [expr {$tau * 2 * acos(-1) * $ugf}]]"
     puts "cm_offset_mv = [format %.2f $offset]"
-    puts "cm_offset_share = [format %.5f [expr {$offset / 1e3 / $vdd}]]"
+    puts "cm_offset_share = [format %.5f $share]"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -20,7 +20,10 @@ set drive {edge_ns 0.5 switch_ohm 2000}
 
 # integrator capacitors per side in F, at the nominal corner. cl is the
 # output-load budget: the CMFB's Cc and Cr in the integrating phase (150 fF),
-# the comparator's input (50 fF) and the wiring to them (50 fF).
+# the comparator's input (50 fF) and the wiring to them (50 fF). The
+# integrator now has seven units of Ci, 1.75 pF, which leaves its output room
+# under the swing above. The OTA keeps the 1.25 pF network and the 0.341 VDD
+# step it was sized for, and int_settle holds the cell's own step.
 set capacitors {ci 1.25e-12 cs 0.25e-12 cd 0.25e-12 cl 0.25e-12}
 
 # Wiring of the OTA's layout per side in F, fitted to the extractions of

@@ -510,5 +510,5 @@ The integrator's figures below are from ``make integrator JOBS=8`` and
        ci_cut (int_swing_room -0.843 V at fs_cold_low, -40 C, 5.5 V, 42
        points missed) and cr_cut (int_swing_room -0.096 V at the same point, 11 points
        missed). cm_offset does not see the Cr
-       cut (0.024 VDD at most where it measures). Tests in
+       cut (-0.020 to +0.029 VDD at the 37 points where it measures). Tests in
        ``tests/integrator_faults.test``.

@@ -596,4 +596,33 @@ test script-bad-netlist {a netlist without the probe's net fails before any simu
     list $status [lindex [split $output \n] 0] [glob -nocomplain -tails -directory $folder *.sp]
 } -result {1 {cmfb_loop: the OTA's load gates (cmx) are not on the CMFB's cm output} {}}
 
+# the held common mode against vcmo: (1.9 + 1.7) / 2 - 1.75 = +50 mV at 3.0 V
+test offset-known {+50 mV is 0.01667 of 3.0 V} -body {
+    lassign [cmfb_loop::offset {outp 1.9 outn 1.7 vcmo 1.75} 3.0] millivolts share
+    list [expr {abs($millivolts - 50) < 1e-9}] [expr {abs($share - 50e-3 / 3.0) < 1e-12}]
+} -result {1 1}
+
+test offset-below {a common mode under vcmo reads negative} -body {
+    lassign [cmfb_loop::offset {outp 1.6 outn 1.8 vcmo 1.75} 3.0] millivolts share
+    list [expr {abs($millivolts + 50) < 1e-9}] [expr {$share < 0}]
+} -result {1 1}
+
+test offset-just-past {0.0481 VDD a side of 5.5 V is past the row's 0.048} -body {
+    lassign [cmfb_loop::offset [dict create outp 3.26455 outn 3.26455 vcmo 3.0] 5.5] millivolts share
+    expr {$share > 0.048}
+} -result 1
+
+test offset-just-inside {0.0479 VDD of 5.5 V is inside it} -body {
+    lassign [cmfb_loop::offset [dict create outp 3.26345 outn 3.26345 vcmo 3.0] 5.5] millivolts share
+    expr {$share < 0.048}
+} -result 1
+
+test offset-missing-level {a missing output level fails} -body {
+    cmfb_loop::offset {outp 1.9 vcmo 1.75} 3.0
+} -returnCodes error -result "no level of outn to take the common-mode offset from"
+
+test offset-garbled-supply {a supply that is not a number fails} -body {
+    cmfb_loop::offset {outp 1.9 outn 1.7 vcmo 1.75} 3.0V
+} -returnCodes error -result "the supply '3.0V' is not a positive number"
+
 cleanupTests

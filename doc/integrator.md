@@ -50,8 +50,14 @@ The charge goes into Ci, so each phase 2 changes the differential output by
 where Rp and Rn are the references on the two sides' Cd. With selp high,
 the p side goes to vrefp and the n side to vrefn, so the output moves down
 by Cd (vrefp - vrefn) / Ci, which is Cd VDD / Ci with the pins on the rails.
-Cs = Cd = 0.25 pF and Ci = 1.25 pF per side, so full scale is +/-VDD
-differential at the input and one step of the DAC is 0.2 VDD at the output.
+Cs = Cd = 0.25 pF and Ci = 1.75 pF (seven units) per side, so full scale is
++/-VDD differential at the input and one step of the DAC is VDD/7 at the
+output. At -3 dBFS the loop's output reaches (Cs/Ci)(0.707 + 1) VDD =
+0.244 VDD differential. The OTA's swing rows (ota_swing_gain and
+ota_cascode_margin) hold its gain and cascode margins out to 0.3414 VDD, so
+0.048 VDD a side is left for the output common mode and for the reversal
+described below. With five units the loop's own top would be 0.341 VDD and
+nothing would be left.
 The references have their own pins so that a user can decouple them and the
 benches can ripple the supply and the reference apart. The bodies of the
 switches on them stay on vdd and vss.
@@ -109,6 +115,53 @@ from a scratch ngspice sweep of one finger with 25 mV across it (not
 committed); the switch tables hold the same curves. Gomtra picks
 the device from these curves over the whole grid.
 
+### The outputs in the loop
+
+The OTA's swing rows hold its gain and margins out to vcmo +/- 0.1707 VDD
+per output, with an ideal common-mode loop. In the integrator the outputs
+go further for three reasons, and the row int_swing_room holds them inside
+that band in both phases, common mode included.
+
+- When the DAC reverses the input's step, Cs's charge arrives at the start
+  of phase 2 and the DAC's only at the DAC window. In between, the output
+  runs ahead of the loop's largest value by part of the input's step.
+  Shortening the window's lag shortens that run, but at 5.5 V it lets the
+  two charges land on the summing node closer together and takes it lower.
+- The switched-capacitor CMFB senses the outputs through Cc (50 fF a side)
+  onto the load gates, which carry about 3 pF. Charge that lands on the
+  gates moves the output common mode by that charge over Cc, 10 mV per fC,
+  while the gates themselves hardly move. c4, which joins Cr to the gates
+  in phase 2, leaves its channel charge there when it opens. With two
+  fingers it took the output common mode 0.35 V down during phase 1 at
+  fs, -40 C, 5.5 V, and the summing nodes followed through Ci until the
+  tail left saturation. c4 is therefore sized for a fifth of the settling
+  row, not a tenth, and is one finger.
+- The summing nodes follow the input's common mode (above), so at the low
+  end of its range the tail has less room and the OTA's common-mode
+  current moves with it.
+
+The window's lag and c4 were chosen with these rows over the grid:
+
+| Attempt | int_swing_room, worst | int_settle, worst | int_vsum_min, worst |
+|---|---|---|---|
+| Ci 5, s2 NMOS, lag 4 ns (the cell before this repair) | -0.435 V at fs_cold_low, -40 C, 5.5 V | 35.28 ns at fs_cold_low, -40 C, 3.0 V | |
+| Ci 7, lag 4 ns | -0.155 V at ff_hot_low, -40 C, 3.0 V | 35.28 ns, the same point | |
+| Ci 7, lag 2 ns | -0.088 V at fs_cold_low, -40 C, 5.5 V | 35.23 ns, the same point | |
+| and s2 a transmission gate | -0.130 V at fs_cold_low, -40 C, 5.5 V | 23.42 ns | -0.035 V at sf_hot_high, 125 C, 5.5 V |
+| and c4 one finger, lag 3 ns | -0.017 V at ff_hot_low, -40 C, 3.0 V | 25.18 ns | 0.089 V |
+| lag 2.5 ns | 0.035 V at ff_hot_low, -40 C, 3.0 V | 25.18 ns at ss_cold_low, 125 C, 5.5 V | 0.046 V at sf_hot_high, 125 C, 5.5 V |
+
+Each line is the committed int_settle over the grid on the schematic; the
+last line is `make integrator` at 6699f55, the others scratch copies of the
+cell made on the way (the first two run on b433e73's netlists with its
+start-up bench and 4 ns in `benches/phases.inc`). int_vsum_min is from the
+same runs where they included int_vsum.
+
+A half-size charge dummy on the load gates for the two-finger c4 was tried
+as well, at four points on a scratch copy with Ci 7 and a 2 ns lag. It put
+the room at -0.117 V at tt, 27 C, 3.0 V, where the cell without it kept
+0.002 V, so it was dropped.
+
 ### Drivers and phase timing
 
 The NMOS gates take the phases from the pins, and one inverter per phase
@@ -128,7 +181,7 @@ generator and the DAC control will have to give:
 | ph1 | 0.75 ns | 36.81 ns |
 | ph2e | 39.31 ns | 74.88 ns |
 | ph2 | 39.81 ns | 75.88 ns |
-| selp or seln (window dacwin) | 43.81 ns | 75.88 ns |
+| selp or seln (window dacwin) | 42.31 ns | 75.88 ns |
 
 The early phases rise 0.5 ns ahead of their phases, not with them. An NMOS
 on ph2 that takes Cd to vss starts to conduct at a gate voltage near 0.8 V,
@@ -138,14 +191,14 @@ while the bottom plate still floats, which is the kick of DR-15. The pins
 keep 2.5 ns between phases, so that 2 ns remain once the inverters have
 delayed the complements.
 
-The DAC selects rise 4 ns after ph2. At 5.5 V the input plate of Cs can fall
-by 1.7 V and the DAC plate by 3.0 V on the same side at the same edge, and
-the summing node takes that charge before the OTA can slew. In scratch
-runs of the ideal loop at ss, 125 C, 5.5 V (not committed), the summing node
-went to -0.11 V before the cell had its reference decoupling and junctions,
-and to +0.002 V with them. With the DAC 4 ns later the OTA has absorbed most
-of the Cs charge first, and the second run read +0.22 V. The lag counts in the settling time, which is measured
-from the start of phase 2.
+The DAC selects rise 2.5 ns after ph2. At 5.5 V the input plate of Cs can
+fall by 1.7 V and the DAC plate by 3.0 V on the same side at the same edge,
+and the summing node takes that charge before the OTA can slew. With the
+DAC 2.5 ns later the OTA has absorbed part of the Cs charge first, and
+int_vsum_min keeps 0.046 V at sf_hot_high, 125 C, 5.5 V. A longer lag lets
+the output run further ahead of a reversal (above), so the lag is the one
+that keeps both rows. The lag counts in the settling time, which is
+measured from the start of phase 2.
 
 The leads and the gap are read where each switch turns on or off, which
 we take as the point where its resistance crosses 20 kohm, not where its
@@ -193,7 +246,12 @@ rise lead is set by s1 and s3 everywhere, the fall lead by s2 at
 vcmi - 0.15 V and c3, and the gap by the PMOS of s3 at vdd, which ph1b
 holds on after ph1 has fallen, and s2. These figures are from
 `signoff sim signoff/integrator.toml int_edges --schematic --at
-temp=-40,27,125 --at vdd=3.0,5.5 -j 2` at fcae747.
+temp=-40,27,125 --at vdd=3.0,5.5 -j 2` at fcae747, before s2 became a
+transmission gate. At 6699f55 (`make integrator`) the rise lead is 0.199 ns
+and the fall lead 0.752 ns, both at fs_cold_low, -40 C, 3.0 V, and the gap
+2.162 ns at sf_hot_high, 125 C, 5.5 V. c4 has no copy. Its one PMOS finger
+stays above 20 kohm at 3.0 V, cold, it only joins Cr to the load gates,
+whose 3 pF hold their level, and its gate net ph2b is judged through s4.
 
 ### Reference decoupling
 
@@ -228,42 +286,59 @@ layout (`unbuilt:cell:sdm:integrator_rows` in `signoff/pending`).
 
 | Bench | What it does | Figures |
 |---|---|---|
-| int_settle | three idle periods, then one phase 2 that integrates a 1 V differential step from the input and seln | settle_ns, from the start of phase 2 to within 0.1 % of the phase's last value |
-| int_vsum | the ideal loop at a DC input of +0.707 VDD and of -0.707 VDD, eight periods each after four | vsum_min and vsum_room (VDD less the highest) of the summing nodes and the shared bottom plates |
+| int_settle | at each end of the input common mode, four idle periods with the DAC alternating, then the input steps to +0.707 VDD: seln adds the DAC's step to the input's, and in the next phase 2 selp reverses it; every bias current at 90 % and 100 fF more on each output for the comparator and the wiring | settle_ns (both steps, to within 0.1 % of the adding step, from the start of phase 2) and swing_room (the least room of either output to vcmo +/- 0.1707 VDD), each also per step and end |
+| int_vsum | the ideal loop at a DC input of +0.707 VDD at the low end of the input common mode and -0.707 VDD at the high end, eight periods each after four | vsum_min and vsum_room (VDD less the highest) of the summing nodes and the shared bottom plates |
 | int_edges | three periods of the pins' phases with each select once, and a copy of every switch read at 20 kohm | rise_lead_ns, fall_lead_ns, gap_ns (DR-15), and the gate voltages of the switches that set the leads |
-| cmfb_loop | Tian's probe at the load gates, held in phase 2 (`doc/cmfb.md`) | cm_gain_db, cm_ugf_mhz, cm_pm_deg and the step check |
+| cmfb_loop | Tian's probe at the load gates, held in phase 2 (`doc/cmfb.md`) | cm_gain_db, cm_ugf_mhz, cm_pm_deg, the step check, and the held output common mode less vcmo (cm_offset_mv, cm_offset_share as a share of VDD) |
 
 The benches start the floating nodes at their levels with bench switches
-that open after 2 ns, and int_settle and int_vsum take the loop's comparator
-and DAC control from `benches/int_loop.inc` as ideal bench elements.
+that open after 2 ns, and int_vsum takes the loop's comparator and DAC
+control from `benches/int_loop.inc` as ideal bench elements. int_settle
+drives the selects itself. Its swing_room leaves out the first nanosecond
+of each phase 2 and the DAC's edge to the end of the phase. In those
+windows charge lands on the summing nodes and passes straight to the
+outputs through Ci before the OTA acts, and the phase's end, which the
+settling figure judges, comes back in with the next phase 1. The bench
+also prints swing_room_all, with those windows in; it reads -0.12 to
+-0.48 V over the grid, and no row holds it. The cell is the same with its sides swapped,
+so int_vsum's two runs cover both signs at both ends, and int_settle runs
+the positive step only. cmfb_loop runs at an input common mode of VDD/2.
 
-| Row | Limit | Worst on the schematic | Where |
-|---|---|---|---|
-| int_settle | 30 ns at most | 26.99 ns | ss, 125 C, 5.5 V |
-| int_vsum_min | 0 V at least | 0.068 V | sf_hot_high, 125 C, 5.5 V |
-| int_vsum_room | 0 V at least | 0.230 V | fs_cold_low, -40 C, 3.0 V |
-| cm_pm | 45 degrees at least | 90.9 degrees | ss, -40 C, 3.0 V |
-| int_rise_lead | 0 ns at least | 0.199 ns | fs_cold_low, -40 C, 3.0 V |
-| int_fall_lead | 0 ns at least | 0.927 ns | sf_hot_high, -40 C, 5.5 V |
-| int_gap | 2 ns at least | 2.161 ns | sf_hot_high, 125 C, 5.5 V |
+| Row | Limit | Worst on the schematic | Where | Input common mode |
+|---|---|---|---|---|
+| int_settle | 30 ns at most | 25.18 ns (adding step) | ss_cold_low, 125 C, 5.5 V | VDD/2 - 0.3 V |
+| int_swing_room | 0 V at least | 0.035 V | ff_hot_low, -40 C, 3.0 V | VDD/2 - 0.3 V |
+| int_vsum_min | 0 V at least | 0.046 V | sf_hot_high, 125 C, 5.5 V | VDD/2 + 0.3 V |
+| int_vsum_room | 0 V at least | 0.680 V | fs_cold_low, -40 C, 3.0 V | VDD/2 + 0.3 V |
+| cm_pm | 45 degrees at least | 91.1 degrees | sf_hot_high, -40 C, 3.0 V | VDD/2 |
+| cm_offset | within +/-0.048 VDD | 0.019 VDD | ff_hot_low, 125 C, 3.0 V | VDD/2 |
+| int_rise_lead | 0 ns at least | 0.199 ns | fs_cold_low, -40 C, 3.0 V | |
+| int_fall_lead | 0 ns at least | 0.752 ns | fs_cold_low, -40 C, 3.0 V | |
+| int_gap | 2 ns at least | 2.162 ns | sf_hot_high, 125 C, 5.5 V | |
 
-The figures are from `make integrator` at a2e9f7f, 42 points, 3.5 minutes
-on 8 cores (23.0 core-minutes). The three edge rows are from `signoff sim
-signoff/integrator.toml int_edges --schematic --at temp=-40,27,125 --at
-vdd=3.0,5.5 -j 2` at fcae747, 42 points, 2.9 minutes on 2 cores.
+The figures are from `make integrator JOBS=8` at 6699f55, 42 points, 4.5
+minutes on 8 cores (33.5 core-minutes). The cm_offset limit is the room
+that Ci leaves a side, (0.3414 - 0.2439) VDD / 2: the OTA's rows hold its
+margins out to 0.3414 VDD, and the loop takes 0.2439 VDD.
 
 ### Plates past the rails
 
 The rows watch the summing nodes and the bottom plates. The other plates of
 Cs and Cd float for the gap after ph2e opens, and the charge of the switches
-that open after it (s4, s6, s7) lands on that small floating node. A scratch
-run of the ideal loop (not committed) at ss, 125 C, 5.5 V, with the switch
-sizes of 6738e2a, put the DAC plate at 6.1 V, 0.6 V over the supply, before
-phase 1 took it back. A DAC plate left at vss still floats when the bottom
-plate dips at the start of phase 1, and follows it to -0.6 V. The switches'
-junctions conduct briefly there. No row covers these plates yet,
+that open after it (s4, s6, s7) lands on that small floating node. In a
+scratch run of the ideal loop at tt, 27 C (deck not committed, cell of
+6699f55, 16 cycles after 8 at zero input and at +0.707 VDD), a DAC plate
+left at vrefp went up to 0.60 V over the supply at 3.0 V and 0.74 V over
+it at 5.5 V, and stayed more than 0.3 V over it for 2.5 to 2.6 ns, more
+than 0.1 V over for 2.9 to 3.0 ns, each period, before phase 1 took it
+back. A plate left at vrefn dipped to -0.36 V for up to 0.33 ns. The
+switches' junctions conduct briefly there. No row covers these plates yet,
 and charge-cancelling dummies or a different end of phase 2 for the top
 plates are not built (`unbuilt:cell:sdm:top_plates` in `signoff/pending`).
+
+The same runs drew 4.1 uA of DC current from the bench's ideal vcmo at
+3.0 V and 4.8 to 5.1 uA at 5.5 V. The bias generator has to supply it
+continuously (`unbuilt:cell:bias:reference_drive`).
 
 ## Planted faults
 
@@ -274,14 +349,24 @@ layouts. The integrator's faults are therefore `[[fault]]` entries in
 `make integrator-faults` plants them on the schematic. Each patch in
 `tests/faults/` changes one line of `cells/integrator_sizes.tcl`.
 
-| Fault | Change | Must fail |
-|---|---|---|
-| ci_cut | Ci from five 250 fF units to three a side (`ci 5` to `ci 3`) | int_swing_room |
-| cr_cut | Cr from four 25 fF units to one a side (`cr 4` to `cr 1`) | cm_offset |
+| Fault | Change | Must fail | Result at 6699f55 |
+|---|---|---|---|
+| ci_cut | Ci from seven 250 fF units to three a side (`ci 7` to `ci 3`) | int_swing_room | caught at 42 of 42 points, worst -0.843 V at fs_cold_low, -40 C, 5.5 V |
+| cr_cut | Cr from four 25 fF units to one a side (`cr 4` to `cr 1`) | int_swing_room | caught at 11 of 42 points, worst -0.096 V at fs_cold_low, -40 C, 5.5 V |
 
-Both rows are still being written, and until they stand in
-`signoff/integrator.toml` the runner stops at each fault with "the
-configuration has no row", so the target fails.
+The results are from `make integrator-faults JOBS=8` at 6699f55, 2.8
+minutes on 8 cores (19.6 core-minutes). The fourth review drew both as
+mutants of a cell with five units of Ci. The cut to three units is kept as
+the fault, so it now cuts seven units to three.
+
+cr_cut was first aimed at cm_offset, which reads cmfb_loop's output common
+mode held in phase 2. With the cut that figure reads -0.020 to +0.029 VDD
+at 37 points, inside the 0.048 VDD limit, and at the other 5, all at 125 C,
+the bench's own check stops, because outp still moves 0.11 to 0.26 mV in
+the last 100 ns of the held phase (`signoff sim signoff/integrator.toml
+cmfb_loop --schematic` over the grid on a patched copy of 6699f55). So
+cm_offset does not catch it. int_swing_room does, because the cut moves the
+outputs' common mode in the loop.
 
 For each fault `benches/integrator_faults.tcl` copies the tracked files as
 they are in the work tree into `build/faults/NAME/copy`, with `build/tables`
@@ -310,63 +395,19 @@ becomes `sdm:faults:NAME`.
 ### Cost
 
 The copy, patch and build of a fault take about 2 s, and the rest is the
-row's bench over the 42 points. On 2 cores (`-j 2`), on the cell of b433e73:
+row's bench over the 42 points, int_settle for both faults. One int_settle
+run takes 14.2 processor seconds at tt, 27 C, 3.0 V, so each fault costs
+about 10 core-minutes.
 
-| Bench | Wall | Processor | Run |
-|---|---|---|---|
-| int_vsum, a whole fault through the runner | 136 s | 259 s | the trial of s2 and s4 below |
-| int_settle, unpatched | 91 s | 174 s | `signoff sim signoff/integrator.toml int_settle --schematic --at temp=-40,27,125 --at vdd=3.0,5.5 -j 2` |
-| cmfb_loop, unpatched | 218 s | 416 s | the same with cmfb_loop |
+### Trials of the runner
 
-ci_cut should then take about 1.5 minutes and cr_cut about 3.7, if the
-benches of the new rows cost what int_settle and cmfb_loop cost now.
-
-### Trials on the current cell
-
-With the two rows missing, we tried the runner end to end on existing rows
-with throwaway entries and patches (not committed), each run as `tclsh
-benches/integrator_faults.tcl -j 2 signoff/integrator.toml NAME` on the
-cell of b433e73:
+Before the two rows existed, the runner was tried end to end on existing
+rows with throwaway entries and patches (not committed), each run as
+`tclsh benches/integrator_faults.tcl -j 2 signoff/integrator.toml NAME` on
+the cell of b433e73:
 
 | Trial patch | Row | Result |
 |---|---|---|
 | s2 from six NMOS fingers to one | int_vsum_min | miss, worst 0.062 V at sf_hot_high, 125 C, 5.5 V |
 | s2 to one finger and s4 from four PMOS fingers to one | int_vsum_min | caught at 4 of 42 points, worst -0.112 V at sf_hot_high, 125 C, 5.5 V |
 | ph1 driver PMOS from two fingers to one | int_gap | miss, worst 2.11 ns at sf_hot_high, 125 C, 3.0 V |
-
-The unpatched cell reads 0.324 V of int_vsum_min at sf_hot_high, 125 C,
-5.5 V (`signoff sim signoff/integrator.toml int_vsum --schematic --corner
-sf_hot_high --at temp=125 --at vdd=5.5`). The fourth review caught s2 at one
-finger on the sizes of that time. Cut from today's six fingers, it leaves
-62 mV.
-
-The two real patches were run at the review's points with `signoff sim` in
-scratch copies. For Ci we used a throwaway copy of `benches/int_vsum.sp` that
-also writes out both outputs in its two loop runs, at tt, 27 C, 3.0 V.
-
-| Ci at tt, 27 C, 3.0 V | Unpatched | Ci cut |
-|---|---|---|
-| differential output at the phase ends | 0.332 VDD | 0.552 VDD |
-| outputs from vcmo at the phase ends | -0.421 to +0.610 V | -0.794 to +0.906 V |
-| output common mode from vcmo at the phase ends | +0.067 to +0.119 V | +0.034 to +0.116 V |
-| peak differential output, 4.4 ns into phase 2 | 0.619 VDD | 0.858 VDD |
-| outputs from vcmo at that peak | -1.012 to +0.848 V | -1.436 to +1.138 V |
-
-The review saw 0.331 and 0.551 VDD. A swing of 0.341 VDD about vcmo, as the
-OTA rows check it, reaches 0.512 V either side at 3.0 V. The unpatched
-outputs pass that on the high side already, because the common mode sits
-above vcmo, and the reversal's peaks pass it on both sides. Whatever
-int_swing_room reads, it has to pass on the unpatched cell before ci_cut can
-be caught by it.
-
-For Cr, cmfb_loop at fs_cold_low, -40 C, 5.5 V (`signoff sim
-signoff/integrator.toml cmfb_loop --schematic --corner fs_cold_low --at
-temp=-40 --at vdd=5.5`) reads a cm_offset_mv of +119.64 unpatched and
-+93.49 with the cut, where the review saw -278.5 on its sizes. Over the grid
-(`--at temp=-40,27,125 --at vdd=3.0,5.5 -j 2`) the unpatched cell reads
-+82.4 mV (ss, -40 C, 3.0 V) to +184.2 mV (ff, 125 C, 5.5 V). With the cut,
-35 points read +93.5 to +266.8 mV (ff, -40 C, 3.0 V). The other 7, all at
-125 C (tt at 5.5 V, both ff corners and fs_cold_low at either supply), fail
-the bench's own check, because outp still moves 0.13 to 0.31 mV in the last
-100 ns of the held phase. A row on cm_offset_mv then has no value at those
-points, which the runner reports as an error and signoff as no catch.

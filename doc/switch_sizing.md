@@ -41,7 +41,7 @@ count the rising edge.
 | Entry | Value | Meaning |
 |---|---|---|
 | unit | W 5 um, L 0.5 um, one finger | the device that the switch tables measure |
-| capacitors | unit 0.25 pF MIM; cs 1, cd 1, ci 5 units per side, decouple 8 on each reference | integrator arrays |
+| capacitors | unit 0.25 pF MIM; cs 1, cd 1, ci 7 units per side, decouple 8 on each reference | integrator arrays |
 | cmfb | unit 25 fF MIM; cc 2, cr 4 units per side | CMFB arrays |
 | settle | 30 ns, share 0.02 | 0.6 ns per switch, where the switch names no share of its own |
 | drivers | ph1, ph1e, ph2, ph2e, selp, seln; 0.15 ns | phases that may have an inverter, and its edge |
@@ -68,7 +68,7 @@ current (itail / 2) with the load drains at VDD - vload
 | c1 | ph1 | cr | vcmo, share 0.1 (3 ns) |
 | c2 | ph1 | cr | vb3, share 0.1 |
 | c3 | ph2 | cr | vcmo +/- 0.1705 VDD, half the differential swing, share 0.1 |
-| c4 | ph2 | cr | vb3 +/- 0.1 V, share 0.1 |
+| c4 | ph2 | cr | vb3 +/- 0.1 V, share 0.2 (6 ns) |
 
 ## How a switch is chosen
 
@@ -198,7 +198,8 @@ devices to the integrator, and the transient cost follows the device count
 These figures are from the run that wrote the committed
 `cells/integrator_sizes.tcl` and `cells/integrator_predictions.csv`
 (`tclsh gomtra/gomtra.tcl switches design/integrator.tcl` at 8e5c7c4,
-42 points in 48.9 s). s2 became a transmission gate of five NMOS and three
+42 points in 48.9 s, and again at bd0cc16 with c4's share at a fifth and Ci
+at seven units, where only c4 and the ph2 driver's load changed). s2 became a transmission gate of five NMOS and three
 PMOS fingers (six NMOS fingers before), sized over the summing node's range
 above. Its time constant binds at ss_cold_low, -40 C, 3.0 V, where the
 capacitors are at their high corner. Its highest resistance is at
@@ -218,12 +219,12 @@ fs_cold_low, -40 C, 3.0 V: 1243 ohm at 1.705 V, over a range of 1.427 to
 | c1 | PMOS | 0 | 1 | 6400 | 0.754 | sf_hot_high, -40 C, 3.0 V | 1.750 |
 | c2 | PMOS | 0 | 1 | 12980 | 1.529 | sf_hot_high, -40 C, 3.0 V | 1.622 |
 | c3 | transmission gate | 1 | 1 | 5197 | 0.613 | ss_cold_low, -40 C, 3.0 V | 1.745 |
-| c4 | PMOS | 0 | 2 | 20770 | 2.448 | sf_hot_high, -40 C, 3.0 V | 1.522 |
+| c4 | PMOS | 0 | 1 | 41550 | 4.897 | sf_hot_high, -40 C, 3.0 V | 1.522 |
 
 | Driver | PMOS fingers driven | n | p | Fall tau (ns) | At | Rise tau (ns) | At |
 |---|---|---|---|---|---|---|---|
 | ph1 | 18 | 1 | 2 | 0.094 | fs_cold_low, 125 C, 3.0 V | 0.142 | ss_cold_low, 125 C, 3.0 V |
-| ph2 | 14 | 1 | 2 | 0.073 | fs_cold_low, 125 C, 3.0 V | 0.110 | ss_cold_low, 125 C, 3.0 V |
+| ph2 | 12 | 1 | 2 | 0.062 | fs_cold_low, 125 C, 3.0 V | 0.094 | ss_cold_low, 125 C, 3.0 V |
 | ph2e | 6 | 1 | 1 | 0.031 | fs_cold_low, 125 C, 3.0 V | 0.094 | ss_cold_low, 125 C, 3.0 V |
 | selp | 1 | 1 | 1 | 0.005 | fs_cold_low, 125 C, 3.0 V | 0.016 | ss_cold_low, 125 C, 3.0 V |
 | seln | 1 | 1 | 1 | 0.005 | fs_cold_low, 125 C, 3.0 V | 0.016 | ss_cold_low, 125 C, 3.0 V |
@@ -244,8 +245,10 @@ fingers went from 0.5 to 16.5 kohm.
 
 The CMFB's switches take a tenth of the settling row, 3 ns, because Cr has
 the whole phase to settle and a smaller switch leaves less charge on it
-(`doc/cmfb.md`). c1 to c3 stay at one finger a device, and c4 takes two
-PMOS fingers.
+(`doc/cmfb.md`). c4 takes a fifth, 6 ns. It joins Cr to the load gates,
+and the charge it leaves there each cycle reaches the output common mode as
+that charge over Cc (`doc/integrator.md`, "The outputs in the loop"). c1
+to c4 are one finger a device.
 
 ## Proof
 

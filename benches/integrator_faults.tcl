@@ -17,14 +17,7 @@ proc faults::fail {message} {
     return -code error -errorcode {FAULTS} $message
 }
 
-proc faults::read_file {path what} {
-    if {[catch {open $path} channel]} {
-        fail "can't read $what: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+interp alias {} faults::read_file {} rows::read_file
 
 proc faults::tail {path {count 8}} {
     if {[catch {read_file $path log} text]} {

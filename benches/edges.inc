@@ -8,7 +8,7 @@
 let period = 1 / 12.8meg
 
 * Crossings are read on ln g, which is straight in time below threshold
-* on a gate ramp, so that 25 ps steps place them within a few ps. The
+* on a gate ramp, so that 50 ps steps place them within 20 ps. The
 * floor keeps ln away from a conductance of exactly zero.
 let on_g = ln(1 / 20k)
 let failed = 0

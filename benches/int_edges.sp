@@ -12,7 +12,7 @@ Vselp selp 0 pulse(0 {vdd} {1.5 * period + lead + dac_lag} {edge} {edge} {main_w
 Vseln seln 0 pulse(0 {vdd} {2.5 * period + lead + dac_lag} {edge} {edge} {main_width - dac_lag} {2 * period})
 
 .control
-tran 25p 240n 0 25p
+tran 50p 240n 0 50p
 let start = 70n
 .endc
 .include int_monitors.inc

@@ -60,6 +60,36 @@ that branch moved by 6 % less to 38 % more time with the same counts, so
 rows whose times differ by less than about 30 % cannot be told apart by
 time, and the counts below decide.
 
+## After the integrator's repair
+
+s2 became a transmission gate with its own inverter on ph2e, c4 lost a
+finger and Ci grew to seven units, which brings the deck to 52 transistor
+instances (28 in the integrator, 10 in the CMFB, 10 in the OTA and 4
+replicas) and 12 MIM arrays. From `make cost` at 6699f55
+(`build/cost/cost.md`), run on cores 2 to 7 while a CI run held cores 0
+and 1:
+
+| Options | Core-seconds, least (greatest) | ms per cycle | Time points per cycle | Iterations per point | Decisions unlike the baseline | Unlike reltol 1e-5 | Closest decision (uV, cycle) |
+|---|---|---|---|---|---|---|---|
+| baseline | 35.3 (44.1) | 138 | 282 | 2.99 | none | none | 856, 135 |
+| reltol 1e-4 | 67.5 (72.8) | 264 | 475 | 3.20 | none | none | 985, 135 |
+| reltol 1e-5 | 136.7 (162.2) | 534 | 870 | 3.33 | none | none | 1600, 135 |
+| tmax 0.2 ns | 68.9 (69.9) | 269 | 490 | 2.60 | none | none | 1982, 48 |
+| tmax 1 ns | 32.5 (36.3) | 127 | 216 | 3.33 | none | none | 2800, 48 |
+| tmax 2 ns | 30.3 (37.0) | 118 | 187 | 3.48 | none | none | 2572, 48 |
+| gear | 48.6 (55.7) | 190 | 333 | 3.05 | 2 (first at 135) | 2 (first at 135) | 78, 135 |
+| KLU | 35.4 (41.6) | 138 | 282 | 3.02 | 2 (first at 135) | 2 (first at 135) | 766, 48 |
+| XSPICE comparator and DAC | 57.5 (62.9) | 225 | 435 | 3.08 | 2 (first at 135) | 2 (first at 135) | 824, 135 |
+| gear, tmax 2 ns | 42.2 (43.6) | 165 | 243 | 3.43 | none | none | 2893, 48 |
+
+The integrator now costs 138 ms a cycle at the baseline, against 175 ms at
+f347423, with 282 time points and 843 iterations a cycle against 848. The
+iteration counts, which do not depend on the machine's load, are the
+figure to compare: the four added devices are in the noise of this
+measure, and the times differ by less than the 30 % that runs of one set
+moved by. At the baseline, 2100 cycles of this schematic cost about 4.8
+core-minutes.
+
 ## What moves the cost
 
 The cost follows the number of Newton iterations, each of which evaluates

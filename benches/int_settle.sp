@@ -34,6 +34,9 @@ Cloadn outn 0 100f
 
 * the swing that ota_swing and ota_op hold the OTA to
 .csparam swing=0.3414
+* ngspice picks its steps under a 0.5 ns ceiling, and linearize puts the
+* result on a 50 ps grid for the measures, at about 60 % of the cost of
+* 50 ps steps throughout.
 .option reltol=1e-5
 .control
 let tres = 50p
@@ -43,7 +46,8 @@ set steps_runs = ( )
 foreach end -0.3 0.3
   alterparam cm_end=$end
   reset
-  tran $&tres $&tstop 0 $&tres
+  tran $&tres $&tstop 0 0.5n
+  linearize
   set steps_runs = ( $steps_runs $curplot )
 end
 .endc

@@ -24,7 +24,7 @@ foreach run $steps_runs
   let trev = wrev + wlen
   let tend = trev + wone
   let reach = time[length(time) - 1]
-  if reach < tend - 1p
+  if reach < tend - tres
     echo "Error: run $run ends at $&reach s, short of $&tend s"
   else
     let sd = v(outp) - v(outn)

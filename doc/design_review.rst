@@ -492,9 +492,10 @@ The integrator's figures below are from ``make integrator JOBS=8`` and
        written from the sizes) and reads each on and off where its
        channel current passes 20 kohm, at the ends of its node's range.
        The clock generator's timing row takes the lead it measures.
-     - Rows int_rise_lead 0.199 ns and int_fall_lead 0.752 ns at
-       fs_cold_low, -40 C, 3.0 V, int_gap 2.162 ns at sf_hot_high, 125 C,
-       5.5 V. Tests edges-* in ``tests/benches.test`` and
+     - Rows int_rise_lead 0.198 ns at fs_cold_low, -40 C, 3.0 V,
+       int_fall_lead 0.759 ns at ss_cold_low, -40 C, 3.0 V, int_gap
+       2.160 ns at sf_hot_high, 125 C, 5.5 V (``make integrator`` at
+       335ee7a). Tests edges-* in ``tests/benches.test`` and
        ``tests/int_monitors.test``.
    * - R4-15
      - Random mutants of the sizes: Ci cut to three units and Cr cut to

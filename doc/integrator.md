@@ -247,9 +247,11 @@ vcmi - 0.15 V and c3, and the gap by the PMOS of s3 at vdd, which ph1b
 holds on after ph1 has fallen, and s2. These figures are from
 `signoff sim signoff/integrator.toml int_edges --schematic --at
 temp=-40,27,125 --at vdd=3.0,5.5 -j 2` at fcae747, before s2 became a
-transmission gate. At 6699f55 (`make integrator`) the rise lead is 0.199 ns
-and the fall lead 0.752 ns, both at fs_cold_low, -40 C, 3.0 V, and the gap
-2.162 ns at sf_hot_high, 125 C, 5.5 V. c4 has no copy. Its one PMOS finger
+transmission gate. At 335ee7a (`make integrator`, with 50 ps steps) the
+rise lead is 0.198 ns at fs_cold_low, -40 C, 3.0 V, the fall lead 0.759 ns
+at ss_cold_low, -40 C, 3.0 V, and the gap 2.160 ns at sf_hot_high, 125 C,
+5.5 V. With 25 ps steps the same cell read within 16 ps of these at the
+points tried, so the bench steps 50 ps to save a third of its time. c4 has no copy. Its one PMOS finger
 stays above 20 kohm at 3.0 V, cold, it only joins Cr to the load gates,
 whose 3 pF hold their level, and its gate net ph2b is judged through s4.
 
@@ -312,12 +314,16 @@ the positive step only. cmfb_loop runs at an input common mode of VDD/2.
 | int_vsum_room | 0 V at least | 0.680 V | fs_cold_low, -40 C, 3.0 V | VDD/2 + 0.3 V |
 | cm_pm | 45 degrees at least | 91.1 degrees | sf_hot_high, -40 C, 3.0 V | VDD/2 |
 | cm_offset | within +/-0.048 VDD | 0.019 VDD | ff_hot_low, 125 C, 3.0 V | VDD/2 |
-| int_rise_lead | 0 ns at least | 0.199 ns | fs_cold_low, -40 C, 3.0 V | |
-| int_fall_lead | 0 ns at least | 0.752 ns | fs_cold_low, -40 C, 3.0 V | |
-| int_gap | 2 ns at least | 2.162 ns | sf_hot_high, 125 C, 5.5 V | |
+| int_rise_lead | 0 ns at least | 0.198 ns | fs_cold_low, -40 C, 3.0 V | |
+| int_fall_lead | 0 ns at least | 0.759 ns | ss_cold_low, -40 C, 3.0 V | |
+| int_gap | 2 ns at least | 2.160 ns | sf_hot_high, 125 C, 5.5 V | |
 
 The figures are from `make integrator JOBS=8` at 6699f55, 42 points, 4.5
-minutes on 8 cores (33.5 core-minutes). The cm_offset limit is the room
+minutes on 8 cores (33.5 core-minutes), and the three edge rows from `make
+integrator JOBS=6` at 335ee7a, where int_edges steps 50 ps; the other rows
+read the same there. One run of each bench at tt, 27 C, 3.0 V took 14.2
+(int_settle), 11.0 (int_vsum), 10.5 (int_edges, at 25 ps) and 9.9
+(cmfb_loop) processor seconds at 6699f55. The cm_offset limit is the room
 that Ci leaves a side, (0.3414 - 0.2439) VDD / 2: the OTA's rows hold its
 margins out to 0.3414 VDD, and the loop takes 0.2439 VDD.
 

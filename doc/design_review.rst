@@ -339,7 +339,7 @@ requirement sets the sizer had not seen and against second simulations.
 The sizer's half of its findings came first; the integrator's half (R4-4's
 integrator rows, R4-5 to R4-8 and R4-15) came with the integrator's repair.
 The integrator's figures below are from ``make integrator JOBS=8`` and
-``make integrator-faults JOBS=8`` at 6699f55, 42 points on the schematic.
+``make integrator-faults JOBS=8`` at 49ab075, 42 points on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -432,8 +432,8 @@ The integrator's figures below are from ``make integrator JOBS=8`` and
      - Row ota_settle_real over the grid on the extracted OTA (25.56 ns at
        ss, 125 C, 5.5 V); the fault tail_halved fails it with 44.13 ns
        (``signoff run`` in the CI run of the sizer's landing). Row
-       int_settle: 25.18 ns at ss_cold_low, 125 C, 5.5 V, low end of the
-       input common mode, adding step (the reversal 16.08 ns there). Tests
+       int_settle: 25.44 ns at ss_cold_low, 125 C, 5.5 V, low end of the
+       input common mode, adding step (the reversal 16.06 ns there). Tests
        steps-known, steps-high-slower, steps-low-slower and steps-band-*
        in ``tests/benches.test``.
    * - R4-5
@@ -480,7 +480,7 @@ The integrator's figures below are from ``make integrator JOBS=8`` and
        0.35 V down in phase 1 at fs, -40 C, 5.5 V. The row int_swing_room
        holds each output inside vcmo +/- 0.1707 VDD, common mode included,
        in both phases and up to the reversal's DAC edge.
-     - Row int_swing_room: 0.035 V at ff_hot_low, -40 C, 3.0 V, low end
+     - Row int_swing_room: 0.038 V at ff_hot_low, -40 C, 3.0 V, low end
        of the input common mode. The attempts on the way are in
        ``doc/integrator.md``. Tests steps-room-* and steps-*-kick-* in
        ``tests/benches.test``.
@@ -494,8 +494,7 @@ The integrator's figures below are from ``make integrator JOBS=8`` and
        The clock generator's timing row takes the lead it measures.
      - Rows int_rise_lead 0.198 ns at fs_cold_low, -40 C, 3.0 V,
        int_fall_lead 0.759 ns at ss_cold_low, -40 C, 3.0 V, int_gap
-       2.160 ns at sf_hot_high, 125 C, 5.5 V (``make integrator`` at
-       335ee7a). Tests edges-* in ``tests/benches.test`` and
+       2.160 ns at sf_hot_high, 125 C, 5.5 V. Tests edges-* in ``tests/benches.test`` and
        ``tests/int_monitors.test``.
    * - R4-15
      - Random mutants of the sizes: Ci cut to three units and Cr cut to

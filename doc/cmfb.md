@@ -119,7 +119,7 @@ corner, and so do the two ff corners, so each pair reads the same.
 | cm_offset_mv | -21.1 | fs_cold_low, -40 C, 5.5 V | 33.3 | sf_hot_high, 125 C, 5.5 V |
 
 The offset is a row now, cm_offset, read as a share of VDD within
-+/-0.048 VDD (`doc/integrator.md`). At 6699f55 (`make integrator JOBS=8`)
++/-0.048 VDD (`doc/integrator.md`). At 49ab075 (`make integrator JOBS=8`)
 it reads 27.8 to 88.4 mV, 0.019 VDD at most, at ff_hot_low, 125 C, 3.0 V.
 On the cell of b433e73, before c4 went to one finger, it read 82.4 to
 184.2 mV (the same target).

@@ -150,12 +150,13 @@ The window's lag and c4 were chosen with these rows over the grid:
 | and s2 a transmission gate | -0.130 V at fs_cold_low, -40 C, 5.5 V | 23.42 ns | -0.035 V at sf_hot_high, 125 C, 5.5 V |
 | and c4 one finger, lag 3 ns | -0.017 V at ff_hot_low, -40 C, 3.0 V | 25.18 ns | 0.089 V |
 | lag 2.5 ns | 0.035 V at ff_hot_low, -40 C, 3.0 V | 25.18 ns at ss_cold_low, 125 C, 5.5 V | 0.046 V at sf_hot_high, 125 C, 5.5 V |
+| the same, int_settle on ngspice's own steps | 0.038 V, the same point | 25.44 ns, the same point | the same |
 
-Each line is the committed int_settle over the grid on the schematic; the
-last line is `make integrator` at 6699f55, the others scratch copies of the
-cell made on the way (the first two run on b433e73's netlists with its
-start-up bench and 4 ns in `benches/phases.inc`). int_vsum_min is from the
-same runs where they included int_vsum.
+Each line is this repair's int_settle over the grid on the schematic. The
+last two are `make integrator` at 6699f55 and 49ab075, and the others ran
+on scratch copies of the cell made on the way (the first two on b433e73's
+netlists with its start-up bench and 4 ns in `benches/phases.inc`).
+int_vsum_min is from the same runs where they included int_vsum.
 
 A half-size charge dummy on the load gates for the two-finger c4 was tried
 as well, at four points on a scratch copy with Ci 7 and a 2 ns lag. It put
@@ -247,7 +248,7 @@ vcmi - 0.15 V and c3, and the gap by the PMOS of s3 at vdd, which ph1b
 holds on after ph1 has fallen, and s2. These figures are from
 `signoff sim signoff/integrator.toml int_edges --schematic --at
 temp=-40,27,125 --at vdd=3.0,5.5 -j 2` at fcae747, before s2 became a
-transmission gate. At 335ee7a (`make integrator`, with 50 ps steps) the
+transmission gate. At 49ab075 (`make integrator`, with 50 ps steps) the
 rise lead is 0.198 ns at fs_cold_low, -40 C, 3.0 V, the fall lead 0.759 ns
 at ss_cold_low, -40 C, 3.0 V, and the gap 2.160 ns at sf_hot_high, 125 C,
 5.5 V. With 25 ps steps the same cell read within 16 ps of these at the
@@ -308,8 +309,8 @@ the positive step only. cmfb_loop runs at an input common mode of VDD/2.
 
 | Row | Limit | Worst on the schematic | Where | Input common mode |
 |---|---|---|---|---|
-| int_settle | 30 ns at most | 25.18 ns (adding step) | ss_cold_low, 125 C, 5.5 V | VDD/2 - 0.3 V |
-| int_swing_room | 0 V at least | 0.035 V | ff_hot_low, -40 C, 3.0 V | VDD/2 - 0.3 V |
+| int_settle | 30 ns at most | 25.44 ns (adding step) | ss_cold_low, 125 C, 5.5 V | VDD/2 - 0.3 V |
+| int_swing_room | 0 V at least | 0.038 V | ff_hot_low, -40 C, 3.0 V | VDD/2 - 0.3 V |
 | int_vsum_min | 0 V at least | 0.046 V | sf_hot_high, 125 C, 5.5 V | VDD/2 + 0.3 V |
 | int_vsum_room | 0 V at least | 0.680 V | fs_cold_low, -40 C, 3.0 V | VDD/2 + 0.3 V |
 | cm_pm | 45 degrees at least | 91.1 degrees | sf_hot_high, -40 C, 3.0 V | VDD/2 |
@@ -318,12 +319,15 @@ the positive step only. cmfb_loop runs at an input common mode of VDD/2.
 | int_fall_lead | 0 ns at least | 0.759 ns | ss_cold_low, -40 C, 3.0 V | |
 | int_gap | 2 ns at least | 2.160 ns | sf_hot_high, 125 C, 5.5 V | |
 
-The figures are from `make integrator JOBS=8` at 6699f55, 42 points, 4.5
-minutes on 8 cores (33.5 core-minutes), and the three edge rows from `make
-integrator JOBS=6` at 335ee7a, where int_edges steps 50 ps; the other rows
-read the same there. One run of each bench at tt, 27 C, 3.0 V took 14.2
-(int_settle), 11.0 (int_vsum), 10.5 (int_edges, at 25 ps) and 9.9
-(cmfb_loop) processor seconds at 6699f55. The cm_offset limit is the room
+The figures are from `make integrator JOBS=8` at 49ab075, 42 points, 3.8
+minutes on 8 cores (28.0 core-minutes). There int_edges steps 50 ps and
+int_settle lets ngspice pick its steps under a 0.5 ns ceiling and
+linearizes them at 50 ps. At 6699f55, with fixed steps of 25 ps and 50 ps,
+the same cell read 0.199, 0.752 and 2.162 ns on the edge rows, 25.18 ns on
+int_settle and 0.035 V on int_swing_room, and the other rows the same. One
+run of each bench at tt, 27 C, 3.0 V took 14.2 (int_settle), 11.0
+(int_vsum), 10.5 (int_edges) and 9.9 (cmfb_loop) processor seconds at
+6699f55, and int_settle 8.4 s at 49ab075. The cm_offset limit is the room
 that Ci leaves a side, (0.3414 - 0.2439) VDD / 2: the OTA's rows hold its
 margins out to 0.3414 VDD, and the loop takes 0.2439 VDD.
 
@@ -355,13 +359,14 @@ layouts. The integrator's faults are therefore `[[fault]]` entries in
 `make integrator-faults` plants them on the schematic. Each patch in
 `tests/faults/` changes one line of `cells/integrator_sizes.tcl`.
 
-| Fault | Change | Must fail | Result at 6699f55 |
+| Fault | Change | Must fail | Result at 49ab075 |
 |---|---|---|---|
 | ci_cut | Ci from seven 250 fF units to three a side (`ci 7` to `ci 3`) | int_swing_room | caught at 42 of 42 points, worst -0.843 V at fs_cold_low, -40 C, 5.5 V |
 | cr_cut | Cr from four 25 fF units to one a side (`cr 4` to `cr 1`) | int_swing_room | caught at 11 of 42 points, worst -0.096 V at fs_cold_low, -40 C, 5.5 V |
 
-The results are from `make integrator-faults JOBS=8` at 6699f55, 2.8
-minutes on 8 cores (19.6 core-minutes). The fourth review drew both as
+The results are from `make integrator-faults JOBS=8` at 49ab075, 1.8
+minutes on 8 cores (12.2 core-minutes); 6699f55 gave the same counts and
+worst figures within 0.4 mV. The fourth review drew both as
 mutants of a cell with five units of Ci. The cut to three units is kept as
 the fault, so it now cuts seven units to three.
 
@@ -402,8 +407,8 @@ becomes `sdm:faults:NAME`.
 
 The copy, patch and build of a fault take about 2 s, and the rest is the
 row's bench over the 42 points, int_settle for both faults. One int_settle
-run takes 14.2 processor seconds at tt, 27 C, 3.0 V, so each fault costs
-about 10 core-minutes.
+run takes about 8.4 processor seconds at tt, 27 C, 3.0 V, so each fault
+costs about 6 core-minutes.
 
 ### Trials of the runner
 

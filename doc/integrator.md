@@ -136,9 +136,9 @@ that band in both phases, common mode included.
   fs, -40 C, 5.5 V, and the summing nodes followed through Ci until the
   tail left saturation. c4 is therefore sized for a fifth of the settling
   row, not a tenth, and is one finger.
-- The summing nodes follow the input's common mode (above), so at the low
-  end of its range the tail has less room and the OTA's common-mode
-  current moves with it.
+- The summing nodes follow the input's common mode (above). At the low end
+  of their range, reached at the high end of the input's, the tail has
+  less room, and the OTA's common-mode current moves with it.
 
 The window's lag and c4 were chosen with these rows over the grid:
 

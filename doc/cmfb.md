@@ -132,4 +132,5 @@ loop gain is confirmed well inside a factor of 2.
 The AC run is the held phase-2 network. It does not model the refresh from
 period to period, so the figures describe the loop within a
 phase, and the gain below the refresh corner is not the circuit's. Only one
-held state is analysed (selp high, differential output about -0.2 VDD).
+held state is analysed (selp high, differential output about -0.14 VDD
+with Ci at seven units, -0.2 VDD before).

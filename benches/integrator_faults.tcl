@@ -261,22 +261,7 @@ proc faults::at_values {file number text} {
 
 # signoff's pending rows of this configuration's faults, key and reason
 proc faults::pending {path name} {
-    set listed {}
-    set number 0
-    set prefix $name:fault:
-    foreach line [split [read_file $path "the pending list"] \n] {
-        incr number
-        if {![regexp {^(\S+)\s*(.*)$} [string trim $line] -> key reason]
-                || [string first $prefix $key] != 0} {
-            continue
-        }
-        set pattern [string range $key [string length $prefix] end]
-        if {$reason eq ""} {
-            fail "$path:$number: $name:fault:$pattern gives no reason"
-        }
-        lappend listed [list $pattern $reason $number]
-    }
-    return $listed
+    rows::pending_items $path $name fault
 }
 
 # One fault
@@ -336,13 +321,7 @@ proc faults::judge {target values_path} {
             fail "$values_path has no value of $name at $point"
         }
         set value [dict get $values $name $point]
-        set margin Inf
-        if {[dict exists $target min]} {
-            set margin [expr {min($margin, $value - [dict get $target min])}]
-        }
-        if {[dict exists $target max]} {
-            set margin [expr {min($margin, [dict get $target max] - $value)}]
-        }
+        set margin [rows::margin $target $value]
         if {$margin < 0} {
             incr missed
         }

@@ -115,24 +115,50 @@ proc rows::values {path} {
     return $values
 }
 
+# the items that a pending file lists as NAME:KIND:ITEM, each with its reason
+# and line number; every such row must give a reason
+proc rows::pending_items {path name kind} {
+    set listed {}
+    set number 0
+    set prefix $name:$kind:
+    foreach line [split [read_file $path "the pending list"] \n] {
+        incr number
+        if {![regexp {^(\S+)\s*(.*)$} [string trim $line] -> key reason]
+                || [string first $prefix $key] != 0} {
+            continue
+        }
+        set item [string range $key [string length $prefix] end]
+        if {$reason eq ""} {
+            fail "$path:$number: $key gives no reason"
+        }
+        lappend listed [list $item $reason $number]
+    }
+    return $listed
+}
+
 # the rows a pending file lists for the rows file named name
 proc rows::pending {path name} {
     set listed {}
-    set number 0
-    foreach line [split [read_file $path pending] \n] {
-        incr number
-        if {[string trim $line] eq "" || [string match #* [string trim $line]]} {
-            continue
+    foreach entry [pending_items $path $name spec] {
+        lassign $entry row reason number
+        if {![regexp {^[A-Za-z0-9_]+$} $row]} {
+            fail "$path:$number: can't read the row in '$name:spec:$row'"
         }
-        set key [lindex [split [string trim $line]] 0]
-        if {[regexp "^[string map {. \\.} $name]:spec:(\\S+)\$" $key -> row]} {
-            if {![regexp {^[A-Za-z0-9_]+$} $row]} {
-                fail "$path:$number: can't read the row in '$key'"
-            }
-            lappend listed $row
-        }
+        lappend listed $row
     }
     return $listed
+}
+
+# how far a value lies inside a row's limits, negative past them
+proc rows::margin {row value} {
+    set margin Inf
+    if {[dict exists $row min]} {
+        set margin [expr {min($margin, $value - [dict get $row min])}]
+    }
+    if {[dict exists $row max]} {
+        set margin [expr {min($margin, [dict get $row max] - $value)}]
+    }
+    return $margin
 }
 
 # each row's worst point and its failures; misses of listed rows are notes
@@ -150,24 +176,14 @@ proc rows::judge {rows values points {listed {}}} {
                 continue
             }
             set value [dict get $values $name $point]
-            set short 0.0
-            if {[dict exists $row min]} {
-                set short [expr {max($short, [dict get $row min] - $value)}]
-            }
-            if {[dict exists $row max]} {
-                set short [expr {max($short, $value - [dict get $row max])}]
-            }
-            if {$short > 0} {
+            set margin [margin $row $value]
+            if {$margin < 0} {
                 set missed 1
                 if {$name in $listed} {
                     lappend notes "$name is $value at $point, past its limit (listed in pending)"
                 } else {
                     lappend failures "$name is $value at $point, past its limit"
                 }
-            }
-            set margin [expr {[dict exists $row min] ? $value - [dict get $row min] : Inf}]
-            if {[dict exists $row max]} {
-                set margin [expr {min($margin, [dict get $row max] - $value)}]
             }
             if {$worst eq {} || $margin < [lindex $worst 0]} {
                 set worst [list $margin $value $point]

@@ -138,4 +138,15 @@ test rows-pending-absent {a pending file that can't be read fails} -body {
     lindex [pending_rows known.csv no_such_pending.txt] 0
 } -result 1
 
+test rows-pending-no-reason {a listed row without its reason fails} -body {
+    lassign [pending_rows settle_over.csv pending_no_reason.txt] status output
+    list $status [string match "*rows:spec:settle gives no reason*" $output]
+} -result {1 1}
+
+source $script
+test rows-margin-nearer-limit {a row with both limits takes the nearer one, from either side} -body {
+    set row {name window min 2 max 3}
+    list [rows::margin $row 2.1] [rows::margin $row 2.9] [rows::margin $row 1.9] [rows::margin $row 3.2]
+} -match glob -result {0.1* 0.1* -0.1* -0.2*}
+
 cleanupTests

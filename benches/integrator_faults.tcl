@@ -29,55 +29,14 @@ proc faults::tail {path {count 8}} {
 
 # Configuration
 
-proc faults::unquote {path number value} {
-    if {![regexp {^"([^"]*)"$} $value -> text]} {
-        fail "$path:$number: expected a quoted string, not $value"
-    }
-    return $text
-}
+interp alias {} faults::unquote {} rows::unquote
 
 proc faults::text {path keys key} {
     lassign [dict get $keys $key] value number
     unquote $path $number $value
 }
 
-# A file's top-level keys and its tables, each table a list of {kind keys}
-# where keys maps a key to its raw text and line number
-proc faults::parse {path} {
-    set top {}
-    set tables {}
-    set kind {}
-    set number 0
-    foreach line [split [read_file $path configuration] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string match #* $line]} {
-            continue
-        }
-        if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $line -> kind]} {
-            lappend tables [list $kind {}]
-            continue
-        }
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} {
-            if {$kind in {spec fault corner}} {
-                fail "$path:$number: can't read '$line'"
-            }
-            continue
-        }
-        if {$kind eq ""} {
-            dict set top $key [list $value $number]
-            continue
-        }
-        set table [lindex $tables end]
-        set keys [lindex $table 1]
-        if {[dict exists $keys $key]} {
-            fail "$path:$number: $key is given twice"
-        }
-        dict set keys $key [list $value $number]
-        lset tables end 1 $keys
-    }
-    list $top $tables
-}
+interp alias {} faults::parse {} rows::parse
 
 # The configuration's own faults and name, with the corners and rows of it
 # and every file it includes

@@ -32,48 +32,81 @@ proc rows::read_file {path what} {
     return $text
 }
 
-# The rows a file adds itself, each a dict of name, figure, min and max
-proc rows::rows {path} {
-    variable keys
-    set rows {}
-    set inside 0
+proc rows::unquote {path number value} {
+    if {![regexp {^"([^"]*)"$} $value -> text]} {
+        fail "$path:$number: expected a quoted string, not $value"
+    }
+    return $text
+}
+
+# A file's top-level keys and its tables, each table a list of {kind keys}
+# where keys maps a key to its raw text and line number
+proc rows::parse {path} {
+    set top {}
+    set tables {}
+    set kind {}
     set number 0
-    foreach line [split [read_file $path rows] \n] {
+    foreach line [split [read_file $path configuration] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string match #* $line]} {
             continue
         }
-        if {[string match {\[*} $line]} {
-            set inside [expr {$line eq {[[spec]]}}]
-            if {$inside} {
-                lappend rows {}
+        if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $line -> kind]} {
+            lappend tables [list $kind {}]
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} {
+            if {$kind in {spec fault corner}} {
+                fail "$path:$number: can't read '$line'"
             }
             continue
         }
-        if {!$inside} {
+        if {$kind eq ""} {
+            dict set top $key [list $value $number]
             continue
         }
-        if {![regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key value]} {
-            fail "$path:$number: can't read '$line'"
+        set table [lindex $tables end]
+        set keys [lindex $table 1]
+        if {[dict exists $keys $key]} {
+            fail "$path:$number: $key is given twice"
         }
-        if {$key ni $keys} {
-            fail "$path:$number: a row key this check does not know: $key"
-        }
-        if {$key in {name figure}} {
-            if {![regexp {^"([A-Za-z0-9_.]+)"$} $value -> value]} {
-                fail "$path:$number: $key must be a quoted name, not $value"
-            }
-        } elseif {$key in {min max}} {
-            if {![regexp $proof::number $value]} {
-                fail "$path:$number: $key must be a number, not $value"
-            }
-        } else {
+        dict set keys $key [list $value $number]
+        lset tables end 1 $keys
+    }
+    list $top $tables
+}
+
+# The rows a file adds itself, each a dict of name, figure, min and max
+proc rows::rows {path} {
+    variable keys
+    lassign [parse $path] top tables
+    set rows {}
+    foreach table $tables {
+        lassign $table kind entries
+        if {$kind ne "spec"} {
             continue
         }
-        set row [lindex $rows end]
-        dict set row $key $value
-        lset rows end $row
+        set row {}
+        dict for {key entry} $entries {
+            lassign $entry value number
+            if {$key ni $keys} {
+                fail "$path:$number: a row key this check does not know: $key"
+            }
+            if {$key in {name figure}} {
+                if {![regexp {^"([A-Za-z0-9_.]+)"$} $value -> value]} {
+                    fail "$path:$number: $key must be a quoted name, not $value"
+                }
+            } elseif {$key in {min max}} {
+                if {![regexp $proof::number $value]} {
+                    fail "$path:$number: $key must be a number, not $value"
+                }
+            } else {
+                continue
+            }
+            dict set row $key $value
+        }
+        lappend rows $row
     }
     if {[llength $rows] == 0} {
         fail "$path holds no \[\[spec\]\]"

@@ -512,3 +512,23 @@ The integrator's figures below are from ``make integrator JOBS=8`` and
        missed). cm_offset does not see the Cr
        cut (-0.020 to +0.029 VDD at the 37 points where it measures). Tests in
        ``tests/integrator_faults.test``.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 31 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - Floating plates of Cs, Cd and Cr pass vdd, further at cold corners.
+       At 5.5 V the NMOS of s3 and s7 then get more than 5.5 V from gate
+       to drain.
+     - high
+     - Not built.
+     - ``unbuilt:cell:sdm:top_plates`` in ``signoff/pending``.

@@ -333,18 +333,28 @@ margins out to 0.3414 VDD, and the loop takes 0.2439 VDD.
 
 ### Plates past the rails
 
-The rows watch the summing nodes and the bottom plates. The other plates of
-Cs and Cd float for the gap after ph2e opens, and the charge of the switches
-that open after it (s4, s6, s7) lands on that small floating node. In a
-scratch run of the ideal loop at tt, 27 C (deck not committed, cell of
-6699f55, 16 cycles after 8 at zero input and at +0.707 VDD), a DAC plate
-left at vrefp went up to 0.60 V over the supply at 3.0 V and 0.74 V over
-it at 5.5 V, and stayed more than 0.3 V over it for 2.5 to 2.6 ns, more
-than 0.1 V over for 2.9 to 3.0 ns, each period, before phase 1 took it
-back. A plate left at vrefn dipped to -0.36 V for up to 0.33 ns. The
-switches' junctions conduct briefly there. No row covers these plates yet,
-and charge-cancelling dummies or a different end of phase 2 for the top
-plates are not built (`unbuilt:cell:sdm:top_plates` in `signoff/pending`).
+The rows watch the summing nodes and the bottom plates. The top plates of
+Cs and Cd and the plates of the CMFB's Cr float between phases, with little
+but their switches' junctions to ground, and the charge of the switches
+that open onto them lifts them. In a scratch run of the ideal loop at tt,
+27 C (deck not committed, cell of 6699f55, 16 cycles after 8 at zero input
+and at +0.707 VDD), a DAC plate left at vrefp went up to 0.60 V over the
+supply at 3.0 V and 0.74 V over it at 5.5 V, and stayed more than 0.3 V
+over it for 2.5 to 2.6 ns, more than 0.1 V over for 2.9 to 3.0 ns, each
+period, before phase 1 took it back. A plate left at vrefn dipped to
+-0.36 V for up to 0.33 ns. That run followed the DAC plates only. A plate
+of Cs left near the top of the input range passes the supply about as far
+as a DAC plate does, a plate of Cr passes it too, and the cold corners
+take the plates further than tt does.
+
+While a plate is over the supply, the drain junctions of the PMOS switches
+on it conduct, and so does c2's junction on Cr. At 5.5 V the NMOS of s3 and
+s7, whose gates sit at vss while their plate floats, also get more than
+the kit's 5.5 V rating of nfet_g5v0d10v5 across their gate oxide. A DAC
+plate 0.74 V over a 5.5 V supply already puts 6.24 V from gate to drain on
+s7. No row covers these plates yet, and charge-cancelling dummies or a
+different end of phase 2 for the top plates are not built
+(`unbuilt:cell:sdm:top_plates` in `signoff/pending`).
 
 The same runs drew 4.1 uA of DC current from the bench's ideal vcmo at
 3.0 V and 4.8 to 5.1 uA at 5.5 V. The bias generator has to supply it
